@@ -13,9 +13,8 @@ xfb    vin vddl 0 vout fb fbn sel18
 +      trim4 trim3 trim2 trim1 trim0                   fb_ladder
 xcmp   vddl 0 fbn target sample cmp_clk cmp_out        trim_comparator
 
-* Operating-point start, as in the fixture
+* The hold capacitors float while SAMPLE is low, so the operating point gets a start
 .nodeset v(xcmp.holdp)=0.6 v(xcmp.holdn)=0.6
-.nodeset v(vout)={vnom} v(fb)=0.6
 
 * Tian probes
 vinj_main  fb      fb_brk      dc 0 ac 0

@@ -96,3 +96,21 @@ With SAMPLE low the comparator's hold capacitors have no DC path, and many
 operating points of the whole regulator failed to converge. The benches give
 those two nodes a nodeset at 0.6 V. The start-up bench instead starts from the
 all-zero state, since every supply there starts at 0 V.
+
+1.11 Operating points lost at scattered points
+----------------------------------------------
+
+In the first sign-off run 28 of 108 runs had no operating point, at scattered
+loads, ranges and corners, the typical 1.8 V load step among them. Every node
+read NaN after gmin and source stepping. A nodeset on the output and FB, or
+``noopiter`` with nodesets at the ideal string ratios, each cured some decks
+and broke others, which pointed at a conditioning fault rather than a bad
+start. The cause is the pair of comparator hold nodes. While SAMPLE is low
+they see only the junction and gate leakage of the sampling switches and the
+input devices, far below the pivot tolerance, and the nodeset that starts
+them is released before the last iterations. A 1 TOhm resistor on each hold
+node, tried in a copy of the netlist, made every failing deck converge with
+its output unchanged. The sign-off options now carry ``rshunt=1e13``, which
+puts 0.1 pS on every node. Nine decks that had failed under one start or
+another converged in 7 to 13 s at the typical corner, and the output moved by
+0.05 to 0.09 mV against runs that had converged without it.
