@@ -7,6 +7,3 @@
 
 xdut   vin vout 0 vddl ibias vref sel18 target sample cmp_clk cmp_out
 +      trim4 trim3 trim2 trim1 trim0 belay_rail
-
-* The hold capacitors float while SAMPLE is low, so the operating point gets a start
-.nodeset v(xdut.xcmp.holdp)=0.6 v(xdut.xcmp.holdn)=0.6

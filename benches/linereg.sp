@@ -1,7 +1,10 @@
 * linereg.sp    output against input over the whole input range
 .include benches/fixture.inc
+.include benches/start.inc
 
-iload  vout     0        1m
+* Electronic load, 1 V per A, which stops sinking below about 50 mV
+vset   iset     0        1m
+bload  vout     0        i = v(iset)*tanh(v(vout)/50m)
 
 .control
 save v(vout)

@@ -1,9 +1,12 @@
 * loadstep.sp    10 uA to 20 mA load step and release
 .include benches/fixture.inc
+.include benches/start.inc
 .param esr=0.2
 
-* 100 ns edges, 300 us at 20 mA
-iload  vout     0        pwl(0 10u 100u 10u 100.1u 20m 400u 20m 400.1u 10u 800u 10u)
+* Electronic load, 1 V per A, which stops sinking below about 50 mV.
+* 100 ns edges, 300 us at 20 mA.
+vset   iset     0        pwl(0 10u 100u 10u 100.1u 20m 400u 20m 400.1u 10u 800u 10u)
+bload  vout     0        i = v(iset)*tanh(v(vout)/50m)
 
 .control
 save v(vout) v(nom) i(vsup)

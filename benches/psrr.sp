@@ -1,8 +1,11 @@
 * psrr.sp    input ripple rejection at 1 MHz, 20 mA, 1.2 V range
 .include benches/fixture.inc
+.include benches/start.inc
 .param esr=0.1
 
-iload  vout     0        20m
+* Electronic load, 1 V per A, which stops sinking below about 50 mV
+vset   iset     0        20m
+bload  vout     0        i = v(iset)*tanh(v(vout)/50m)
 
 .control
 save v(vout) v(vin)

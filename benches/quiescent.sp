@@ -1,7 +1,10 @@
 * quiescent.sp    input current at 10 uA load, from a transient
 .include benches/fixture.inc
+.include benches/start.inc
 
-iload  vout     0        10u
+* Electronic load, 1 V per A, which stops sinking below about 50 mV
+vset   iset     0        10u
+bload  vout     0        i = v(iset)*tanh(v(vout)/50m)
 
 .control
 save v(vout) i(vsup) i(vdl)

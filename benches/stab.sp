@@ -2,7 +2,9 @@
 .include benches/sources.inc
 .param iload=20m
 
-iload  vout     0        {iload}
+* Electronic load, 1 V per A, which stops sinking below about 50 mV
+vset   iset     0        {iload}
+bload  vout     0        i = v(iset)*tanh(v(vout)/50m)
 
 * The top level wired by hand, broken at FB and ISENSE. The driving side
 * keeps the net name, the load side is *_brk.
@@ -13,8 +15,8 @@ xfb    vin vddl 0 vout fb fbn sel18
 +      trim4 trim3 trim2 trim1 trim0                   fb_ladder
 xcmp   vddl 0 fbn target sample cmp_clk cmp_out        trim_comparator
 
-* The hold capacitors float while SAMPLE is low, so the operating point gets a start
-.nodeset v(xcmp.holdp)=0.6 v(xcmp.holdn)=0.6
+* Operating-point start
+.include benches/start_wired.inc
 
 * Tian probes
 vinj_main  fb      fb_brk      dc 0 ac 0

@@ -146,3 +146,56 @@ A second reading of the plan brought the case below.
      - The project's rows ``phase_margin_main_mid``,
        ``phase_margin_bias_mid`` (0.1, 1 and 5 mA) and ``peak_bias_gain``
        (all five loads).
+
+4. Review of the first circuit
+==============================
+
+The first circuit was run whole on a clean clone and its failing decks were
+read. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-01
+     - Sign-off run, typ 1.8 V range and scattered other points: every node
+       NaN after gmin and source stepping, 28 of 108 runs without a value.
+     - high
+     - The floating comparator hold nodes were found to be the cause. The
+       sign-off options put 0.1 pS on every node (``rshunt=1e13``), which
+       moves the output by under 0.1 mV. No device was changed.
+     - Every bench of the configuration at every corner and sample, which
+       fails a run without a value.
+   * - RV-02
+     - trim bench, typ samples 3 and 4: the search stopped with a time step
+       too small. Sample 1 moved 15.4 mV in the 5 us before its first
+       decision.
+     - high
+     - See section 5.
+     - ``trimmed_error`` row with 24 samples, and the motion printed before
+       every decision.
+   * - RV-03
+     - fast, 1 mA, 1.2 V range, 20 mOhm: 45.9 degrees of main-loop margin on
+       the schematic, too little to survive extraction.
+     - medium
+     - Not made yet. The worst typical point is 51.5 degrees (10 uA, 1.2 V
+       range), against the 55 degrees of the design budget. The gain margin
+       of the loops is not printed yet.
+     - ``stab`` rows and the project's mid-load rows.
+   * - RV-04
+     - typ, 10 uA to 20 mA: the output falls 19 mV on the 1.2 V range
+       (0.97 mV/mA) and 29 mV on the 1.8 V range.
+     - medium
+     - Not made yet. More first-stage gain at heavy load is the planned fix.
+     - ``loadstep`` rows.
+   * - RV-05
+     - typ, 1 mA, SEL18 from 1 to 0: the output takes 277 us to fall to the
+       1.2 V range, since the pass device cannot sink.
+     - low
+     - None needed. The datasheet will state the range-change time.
+     - The range-change run and the datasheet are not built yet.

@@ -102,15 +102,19 @@ all-zero state, since every supply there starts at 0 V.
 
 In the first sign-off run 28 of 108 runs had no operating point, at scattered
 loads, ranges and corners, the typical 1.8 V load step among them. Every node
-read NaN after gmin and source stepping. A nodeset on the output and FB, or
-``noopiter`` with nodesets at the ideal string ratios, each cured some decks
-and broke others, which pointed at a conditioning fault rather than a bad
-start. The cause is the pair of comparator hold nodes. While SAMPLE is low
-they see only the junction and gate leakage of the sampling switches and the
-input devices, far below the pivot tolerance, and the nodeset that starts
-them is released before the last iterations. A 1 TOhm resistor on each hold
-node, tried in a copy of the netlist, made every failing deck converge with
-its output unchanged. The sign-off options now carry ``rshunt=1e13``, which
-puts 0.1 pS on every node. Nine decks that had failed under one start or
-another converged in 7 to 13 s at the typical corner, and the output moved by
-0.05 to 0.09 mV against runs that had converged without it.
+read NaN after gmin and source stepping, and single cures (a nodeset on the
+output and FB, ``noopiter``, a stronger gmin, KLU, a ramped transient start)
+each mended some decks and broke others. With plain resistors in place of the
+string the same decks converged in 5 s. The r3_cmc model saturates its body
+current when a Newton step puts kilovolts across it, so a tap thrown far from
+its value stops conducting, its internal node goes singular and NaN spreads.
+Three faults of the set-up let such steps happen. The comparator hold nodes
+and the selector nodes between off switches see only junction leakage. The
+ideal current load pulled the unpowered output far below ground. Newton's
+first iteration from zero moved every tap at once. The benches now draw the
+load through an electronic load that stops sinking below about 50 mV, as a
+real one does, the sign-off options carry ``rshunt=1e12`` (1 pS on every node,
+under 0.1 % on the output) and ``noopiter``, and gmin stepping starts from
+nodesets at the ideal string ratios, written by ``benches/start.py``. No
+device was changed. Thirteen decks that had failed under one start or another
+converged in 3 to 6 s, at the three corners and the fast process at 2.0 V.
