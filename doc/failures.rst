@@ -96,3 +96,20 @@ With SAMPLE low the comparator's hold capacitors have no DC path, and many
 operating points of the whole regulator failed to converge. The benches give
 those two nodes a nodeset at 0.6 V. The start-up bench instead starts from the
 all-zero state, since every supply there starts at 0 V.
+
+1.11 Detector pull-up drained its own node
+------------------------------------------
+
+With VDDL held at 0 V the detector reported VDDL as present from about 25 to
+60 us after the start of the input ramp at the typical corner, and from 58 to
+88 us at the slow corner. The 1000 um pull-up with its gate on GND holds about
+1.5 pF under its gate, and part of its channel charge was drawn from sense as
+the rail rose. That charge far exceeded what the 0.2 pF capacitor of 1.9
+supplies, so sense fell to 0.1 V and recovered only through the few nA of the
+same device. The shifters were unforced meanwhile, one latch node sat at
+0.5 V, and the crossover current of the code-line drivers held the rail at
+1.8 V instead of 3.2 V. When sense crossed the first inverter's threshold at
+62 us, the transient stopped with a time step too small. The pull-up's gate
+now sits on clamp[0], one clamp diode above GND. A 300 um device then gives 12
+to 42 nA over the corners with under a third of the gate area and a lower
+overdrive, and sense follows the rail at every corner.

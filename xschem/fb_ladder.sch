@@ -267,9 +267,9 @@ C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=CRAIL model=cap_cmim w=36.5u l=36.5
 C {lab_pin.sym} 800 670 0 1 {name=l157 lab=rail}
 C {lab_pin.sym} 800 730 0 1 {name=l158 lab=GND}
 T {2 pF carries the code-line charge. More would slow the rail at start-up} 740 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 700 0 0 {name=MP_DET l=1000u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 700 0 0 {name=MP_DET l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l159 lab=rail}
-C {lab_pin.sym} 1180 700 0 0 {name=l160 lab=GND}
+C {lab_pin.sym} 1180 700 0 0 {name=l160 lab=clamp[0]}
 C {lab_pin.sym} 1220 730 0 1 {name=l161 lab=sense}
 C {lab_pin.sym} 1220 700 0 1 {name=l162 lab=rail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MN_DET l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -277,8 +277,10 @@ C {lab_pin.sym} 1220 870 0 1 {name=l163 lab=sense}
 C {lab_pin.sym} 1180 900 0 0 {name=l164 lab=VDDL}
 C {lab_pin.sym} 1220 930 0 1 {name=l165 lab=GND}
 C {lab_pin.sym} 1220 900 0 1 {name=l166 lab=GND}
-T {About 40 nA pull-up against a thick-oxide device on VDDL:
-sense falls once VDDL passes about 0.6 V} 1140 960 0 0 0.25 0.25 {}
+T {Pull-up with its gate one clamp diode above GND: about 40 nA at 3.3 V
+and 12 nA at ss, -40 C, against a thick-oxide device on VDDL. Sense falls
+once VDDL passes about 0.6 V. With its gate on GND the device had to be
+1000 um long, and its channel charge pulled sense low as the rail rose} 1140 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 700 0 0 {name=MP_S1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 1 {name=l167 lab=rail}
 C {lab_pin.sym} 1580 700 0 0 {name=l168 lab=sense}
@@ -304,5 +306,5 @@ so that its crossover current stays below the rail feed} 1560 960 0 0 0.25 0.25 
 C {sg13g2_pr/cap_cmim.sym} 1200 1100 0 0 {name=CSENSE model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1070 0 1 {name=l183 lab=rail}
 C {lab_pin.sym} 1200 1130 0 1 {name=l184 lab=sense}
-T {0.2 pF lifts sense with the rail at power-up. The 40 nA pull-up alone
-lags the rail, which left the shifters unforced while VDDL was absent} 1140 1160 0 0 0.25 0.25 {}
+T {0.2 pF lifts sense with the rail at power-up, before the clamp
+stack biases the pull-up} 1140 1160 0 0 0.25 0.25 {}
