@@ -113,3 +113,16 @@ same device. The shifters were unforced meanwhile, one latch node sat at
 now sits on clamp[0], one clamp diode above GND. A 300 um device then gives 12
 to 42 nA over the corners with under a third of the gate area and a lower
 overdrive, and sense follows the rail at every corner.
+
+1.12 Forced shifter fought its own input
+----------------------------------------
+
+On the 1.8 V range SEL18 rises with VDDL. From about 0.45 V its shifter's
+input device pulled sb low while MN_FORCE still held sa low, because the
+detector releases only near 0.7 V. Both cross-coupled loads conducted from the
+rail for about 2 us, the rail fell from 3.2 V to 2.3 V, and the transient
+stopped with a time step too small. The true input of every shifter is now the
+internal node in_t, made by a second minimum inverter on VDDL, and MN_HOLD
+holds in_t low while the bits are forced. The fight is fed from VDDL instead,
+and the rail only supplies the flip itself after the release, which pulls it
+down by up to 1 V at the typical corner.

@@ -203,7 +203,7 @@ T {cross-coupled loads, long so that 1.08 V on
 the thick-oxide pull-downs wins at ss, -40 C} 380 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN_SHA[5:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l117 lab=sb[5:0]}
-C {lab_pin.sym} 380 300 0 0 {name=l118 lab=SEL18,TRIM[4:0]}
+C {lab_pin.sym} 380 300 0 0 {name=l118 lab=in_t[5:0]}
 C {lab_pin.sym} 420 330 0 1 {name=l119 lab=GND}
 C {lab_pin.sym} 420 300 0 1 {name=l120 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MN_SHB[5:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -218,6 +218,27 @@ C {lab_pin.sym} 1220 330 0 1 {name=l127 lab=GND}
 C {lab_pin.sym} 1220 300 0 1 {name=l128 lab=GND}
 T {Holds every bit at 0 while VDDL is absent,
 whatever state the shifter came up in} 1140 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 100 0 0 {name=MP_BUF[5:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 1 {name=l185 lab=VDDL}
+C {lab_pin.sym} 2880 100 0 0 {name=l186 lab=in_b[5:0]}
+C {lab_pin.sym} 2920 130 0 1 {name=l187 lab=in_t[5:0]}
+C {lab_pin.sym} 2920 100 0 1 {name=l188 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MN_BUF[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 1 {name=l189 lab=in_t[5:0]}
+C {lab_pin.sym} 2880 300 0 0 {name=l190 lab=in_b[5:0]}
+C {lab_pin.sym} 2920 330 0 1 {name=l191 lab=GND}
+C {lab_pin.sym} 2920 300 0 1 {name=l192 lab=GND}
+T {second minimum inverter, so that
+the true input is an internal node} 2840 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 300 0 0 {name=MN_HOLD[5:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 270 0 1 {name=l193 lab=in_t[5:0]}
+C {lab_pin.sym} 3280 300 0 0 {name=l194 lab=bad}
+C {lab_pin.sym} 3320 330 0 1 {name=l195 lab=GND}
+C {lab_pin.sym} 3320 300 0 1 {name=l196 lab=GND}
+T {Holds the true inputs low while the bits are forced. An input
+that rose with VDDL fought MN_FORCE through the cross-coupled
+load and drained the rail. This fight is fed from VDDL instead.
+Sized as MN_FORCE, which is ample against a minimum VDDL inverter} 3240 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 100 0 0 {name=MP_DRV[5:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 1 {name=l129 lab=rail}
 C {lab_pin.sym} 1580 100 0 0 {name=l130 lab=sb[5:0]}
