@@ -126,3 +126,20 @@ internal node in_t, made by a second minimum inverter on VDDL, and MN_HOLD
 holds in_t low while the bits are forced. The fight is fed from VDDL instead,
 and the rail only supplies the flip itself after the release, which pulls it
 down by up to 1 V at the typical corner.
+
+1.13 Start-up bench began with a charged output
+-----------------------------------------------
+
+ngspice loads a nodeset as an initial value when a transient runs with uic, so
+after the fixture gained its nodesets on VOUT and FB the start-up bench began
+with the output at its nominal value. The bench now sets those nodes and the
+two hold nodes to 0 V with ``.ic``, which takes precedence over a nodeset. The
+bench also took the settling time from the last crossing of the 2 % band in
+either direction, so an output that left the band for good read as settled.
+This hid a miss at the fast corner at 10 uA with VDDL late, where the output
+stays about 3 % high. The time is now the last entry into the band, and an
+output that is outside the band at the end of the run reads as the whole
+600 us. Once the circuit was mended (1.11 and 1.12), a few runs still stopped
+with a time step too small where shifter and comparator latches flip on nA
+nodes as VDDL ramps, so the bench uses the tolerances of the fb_ladder block
+bench.
