@@ -118,3 +118,51 @@ under 0.1 % on the output) and ``noopiter``, and gmin stepping starts from
 nodesets at the ideal string ratios, written by ``benches/start.py``. No
 device was changed. Thirteen decks that had failed under one start or another
 converged in 3 to 6 s, at the three corners and the fast process at 2.0 V.
+
+1.12 Detector pull-up drained its own node
+------------------------------------------
+
+With VDDL held at 0 V the detector reported VDDL as present from about 25 to
+60 us after the start of the input ramp at the typical corner, and from 58 to
+88 us at the slow corner. The 1000 um pull-up with its gate on GND holds about
+1.5 pF under its gate, and part of its channel charge was drawn from sense as
+the rail rose. That charge far exceeded what the 0.2 pF capacitor of 1.9
+supplies, so sense fell to 0.1 V and recovered only through the few nA of the
+same device. The shifters were unforced meanwhile, one latch node sat at
+0.5 V, and the crossover current of the code-line drivers held the rail at
+1.8 V instead of 3.2 V. When sense crossed the first inverter's threshold at
+62 us, the transient stopped with a time step too small. The pull-up's gate
+now sits on clamp[0], one clamp diode above GND. A 300 um device then gives 12
+to 42 nA over the corners with under a third of the gate area and a lower
+overdrive, and sense follows the rail at every corner.
+
+1.13 Forced shifter fought its own input
+----------------------------------------
+
+On the 1.8 V range SEL18 rises with VDDL. From about 0.45 V its shifter's
+input device pulled sb low while MN_FORCE still held sa low, because the
+detector releases only near 0.7 V. Both cross-coupled loads conducted from the
+rail for about 2 us, the rail fell from 3.2 V to 2.3 V, and the transient
+stopped with a time step too small. The true input of every shifter is now the
+internal node in_t, made by a second minimum inverter on VDDL, and MN_HOLD
+holds in_t low while the bits are forced. The fight is fed from VDDL instead,
+and the rail only supplies the flip itself after the release, which pulls it
+down by up to 1 V at the typical corner.
+
+1.14 Start-up bench began with a charged output
+-----------------------------------------------
+
+ngspice loads a nodeset as an initial value when a transient runs with uic, so
+after the fixture gained its nodesets on VOUT and FB the start-up bench began
+with the output at its nominal value. The string nodesets now sit in
+benches/start.inc, which only the benches with an operating point include. The bench now sets those nodes and the
+two hold nodes to 0 V with ``.ic``, which takes precedence over a nodeset. The
+bench also took the settling time from the last crossing of the 2 % band in
+either direction, so an output that left the band for good read as settled.
+This hid a miss at the fast corner at 10 uA with VDDL late, where the output
+stays about 3 % high. The time is now the last entry into the band, and an
+output that is outside the band at the end of the run reads as the whole
+600 us. Once the circuit was mended (1.12 and 1.13), a few runs still stopped
+with a time step too small where shifter and comparator latches flip on nA
+nodes as VDDL ramps, so the bench uses the tolerances of the fb_ladder block
+bench.
