@@ -5,10 +5,6 @@
 rload  vout     0        {vnom/iload}
 berr   err      0        v=abs(v(vout) - v(nom))/v(nom)
 
-* Under uic the fixture's nodesets become initial values, which would start
-* the output precharged, so every node they name starts at 0 V here.
-.ic v(vout)=0 v(xdut.fb)=0 v(xdut.xcmp.holdp)=0 v(xdut.xcmp.holdn)=0
-
 * The shifters, the detector and the comparator latch flip on nA nodes while
 * VDDL ramps, where the default tolerances stop with "timestep too small".
 * These are the tolerances of the fb_ladder block bench.
