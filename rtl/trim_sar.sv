@@ -17,26 +17,31 @@ module trim_sar (
 
     logic [4:0] r;
     logic [2:0] trial_bit;
+    logic [1:0] period;
     logic       busy;
-    logic       phase_a;
-    logic       phase_b;
+    logic       track;
+    logic       eval;
     logic       start_q;
-    logic       phase_a_late;
-    logic       phase_b_late;
+    logic       track_late;
+    logic       eval_late;
 
     // ------------------------------------------------------------------------
     // Search, on the rising edge
     // ------------------------------------------------------------------------
-    // A trial is two periods: phase_a tracks, phase_b holds and evaluates.
+    // A trial lasts three periods (75 us) from the code update: two of
+    // tracking and one of evaluation. A trial of two periods left the output
+    // 25 us to settle before the hold instant, and a downward 8-step move
+    // slews at 2.1 mV/us and then recovers from a cut-off pass gate.
     // The decision of a trial is taken at the first edge of the next one.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             r         <= 5'b10000;
             trial_bit <= 3'd4;
+            period    <= 2'd0;
             busy      <= 1'b0;
-            phase_a   <= 1'b0;
-            phase_b   <= 1'b0;
+            track     <= 1'b0;
+            eval      <= 1'b0;
             done      <= 1'b0;
             start_q   <= 1'b0;
         end else begin
@@ -46,17 +51,22 @@ module trim_sar (
                 if (start && !start_q) begin
                     r         <= 5'b10000;
                     trial_bit <= 3'd4;
+                    period    <= 2'd0;
                     busy      <= 1'b1;
-                    phase_a   <= 1'b1;
+                    track     <= 1'b1;
                     done      <= 1'b0;
                 end
-            end else if (phase_a) begin
-                phase_a <= 1'b0;
-                phase_b <= 1'b1;
+            end else if (track) begin
+                period <= period + 2'd1;
+                if (period == 2'd1) begin
+                    track <= 1'b0;
+                    eval  <= 1'b1;
+                end
             end else begin
                 // cmp high means the output is too high
                 r[trial_bit] <= ~cmp;
-                phase_b      <= 1'b0;
+                eval         <= 1'b0;
+                period       <= 2'd0;
 
                 if (trial_bit == 3'd0) begin
                     busy <= 1'b0;
@@ -64,7 +74,7 @@ module trim_sar (
                 end else begin
                     r[trial_bit - 3'd1] <= 1'b1;
                     trial_bit           <= trial_bit - 3'd1;
-                    phase_a             <= 1'b1;
+                    track               <= 1'b1;
                 end
             end
         end
@@ -74,22 +84,22 @@ module trim_sar (
     // Half-period copies, on the falling edge
     // ------------------------------------------------------------------------
     // sample and cmp_clk each rise on a falling edge and fall on a rising
-    // edge. Two falling-edge flops give the phases half a period late, and
-    // each output is a phase ANDed with its late copy. Only one input of each
-    // AND moves at any edge, so neither output glitches.
+    // edge, so half a period separates them at both ends. Each output is a
+    // phase ANDed with its late copy. Only one input of each AND moves at
+    // any edge, so neither output glitches.
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase_a_late <= 1'b0;
-            phase_b_late <= 1'b0;
+            track_late <= 1'b0;
+            eval_late  <= 1'b0;
         end else begin
-            phase_a_late <= phase_a;
-            phase_b_late <= phase_b;
+            track_late <= track;
+            eval_late  <= eval;
         end
     end
 
-    assign sample  = phase_a & phase_a_late;
-    assign cmp_clk = phase_b & phase_b_late;
+    assign sample  = track & track_late;
+    assign cmp_clk = eval & eval_late;
 
     // offset binary to two's complement
     assign code = {~r[4], r[3:0]};

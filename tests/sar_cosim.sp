@@ -6,12 +6,12 @@
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* One search every 400 us. The threshold is set 20 us before each start pulse
-* and the code is read 370 us after it. A threshold of k + 0.5 steps must end
+* One search every 500 us. The threshold is set 20 us before each start pulse
+* and the code is read 470 us after it. A threshold of k + 0.5 steps must end
 * at code k.
 
 .param tfirst = 50u
-.param tsearch = 400u
+.param tsearch = 500u
 .param searches = 6
 .param tstop = {tfirst + searches*tsearch}
 
@@ -95,7 +95,7 @@ end
 
 let search = 0
 while search < searches
-  let tread = tfirst + search*tsearch + 370u
+  let tread = tfirst + search*tsearch + 470u
   let window = (time gt tread - 10u) * (time lt tread)
   let found[search] = mean(v(trim)*window)/mean(window)
   let done_level = mean(v(done_a)*window)/mean(window)
