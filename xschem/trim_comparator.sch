@@ -581,8 +581,8 @@ C {lab_pin.sym} 620 2330 2 1 {name=l180 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 580 2300 0 0 {name=l181 sig_type=std_logic lab=slowe}
 C {lab_pin.sym} 620 2300 2 1 {name=l182 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2140 0 0 {name=MEVP3
-l=0.13u
-w=1u
+l=2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -592,15 +592,16 @@ C {lab_pin.sym} 1220 2170 2 1 {name=l183 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1220 2110 2 1 {name=l184 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1180 2140 0 0 {name=l185 sig_type=std_logic lab=evalb}
 C {lab_pin.sym} 1220 2140 2 1 {name=l186 sig_type=std_logic lab=VDDL}
-T {drives the tail and five precharge gates} 1290 2120 0 0 0.2 0.2 {}
+T {Weak clki driver: rises in about 15 ns and falls in about 2 ns, so the tail and the precharge devices hand over gradually. With 0.1 ns edges the input pair's channel charge lifted the side nodes 0.9 V above VDDL and the transient stopped at the evaluation and reset edges} 1290 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2300 0 0 {name=MEVN3
-l=0.13u
-w=0.5u
+l=2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+T {weak pull-down of the clki driver, as MEVP3} 1290 2280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2270 2 1 {name=l187 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1220 2330 2 1 {name=l188 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1180 2300 0 0 {name=l189 sig_type=std_logic lab=evalb}
