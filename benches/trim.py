@@ -9,19 +9,23 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT       = Path(__file__).resolve().parents[1]
-SAR_SOURCE = ROOT / "rtl" / "trim_sar.sv"
-TOP        = ROOT / "spice" / "belay_rail.spice"
+ROOT         = Path(__file__).resolve().parents[1]
+SAR_SOURCE   = ROOT / "rtl" / "trim_sar.sv"
+TOP          = ROOT / "spice" / "belay_rail.spice"
 
-SEARCH_TEMP = 27.0
-SEARCH_VIN  = 3.3
-SEARCH_VDDL = 1.2
-VNOM        = 1.2
-T_START     = 30e-6
-T_SEARCH    = 400e-6
-T_HOLD      = 300e-6
-MOTION_SPAN = 5e-6
-KICK_SPAN   = 2e-6
+SEARCH_TEMP  = 27.0
+SEARCH_VIN   = 3.3
+SEARCH_VDDL  = 1.2
+VNOM         = 1.2
+STRING_UNITS = 666
+FBN_UNIT     = 333
+T_PRIME      = 10e-6
+T_START      = 20e-6
+T_SEARCH     = 420e-6
+T_HOLD       = 300e-6
+ROUTE_LOAD   = "20f"
+MOTION_SPAN  = 5e-6
+KICK_SPAN    = 2e-6
 
 # Icarus runs only in the first analysis of a process. Later analyses warn
 # that the co-simulator is gone; the hold runs drive every logic pin from
@@ -32,7 +36,7 @@ RESTART_WARNINGS = (
 )
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|Message: |no such vector|"
-                   r"Unable to open|^Undefined parameter|failed!")
+                   r"Unable to open|^Undefined parameter|failed!|solution failed")
 
 
 class TrimError(Exception):
@@ -50,6 +54,49 @@ def setting(name):
 # Deck
 # ----------------------------------------------------------------------------
 
+def nodesets(pairs):
+    sets = [f"v({node})={value}" for node, value in pairs]
+    return [".nodeset " + " ".join(sets[first:first + 4]) for first in range(0, len(sets), 4)]
+
+
+def string_start():
+    pairs = [(f"xdut.xfb.tap[{unit}]" if unit != FBN_UNIT else "xdut.fbn", f"{VNOM * unit / STRING_UNITS:.6f}")
+             for unit in range(1, STRING_UNITS)]
+    return nodesets([("vout", VNOM), ("xdut.fb", 0.6), *pairs])
+
+
+def logic_start():
+    """Levels of the shifters, detector and comparator for the pins of the run.
+
+    SAMPLE is high at the operating point, the other comparator pins low.
+    """
+    pairs = [
+        ("xdut.vg", "{vin_set - 0.655}"), ("xdut.vr", "{vin_set - 0.665}"),
+        ("xdut.tail", 1.24), ("xdut.isense", 0.68),
+        ("xdut.xfb.rail", "{rail}"), ("xdut.xfb.good", "{rail}"),
+        ("xdut.xfb.sense", 0), ("xdut.xfb.bad", 0),
+    ]
+    pairs += [(f"xdut.xfb.clamp[{stage}]", f"{{rail * {stage + 1} / 4}}") for stage in range(3)]
+    for bit in range(5):
+        pairs += [
+            (f"xdut.xfb.in_b[{bit}]", f"{{vddl_set * (1 - held * hold{bit})}}"),
+            (f"xdut.xfb.sa[{bit}]", f"{{rail * held * hold{bit}}}"),
+            (f"xdut.xfb.sb[{bit}]", f"{{rail * (1 - held * hold{bit})}}"),
+            (f"xdut.xfb.code[{bit}]", f"{{rail * held * hold{bit}}}"),
+            (f"xdut.xfb.code_b[{bit}]", f"{{rail * (1 - held * hold{bit})}}"),
+        ]
+    pairs += [("xdut.xfb.in_b[5]", "{vddl_set}"), ("xdut.xfb.sa[5]", 0), ("xdut.xfb.sb[5]", "{rail}"),
+              ("xdut.xfb.code[5]", 0), ("xdut.xfb.code_b[5]", "{rail}")]
+    high = ("track", "samp", "clkb", "slowb", "slowe", "evalb", "outa", "outb",
+            "sidea", "sideb", "tail", "seta", "setb", "q")
+    low = ("trackb", "sampb", "sampd", "clkr", "slowd", "evmid", "clki", "outab", "outbb", "qb", "srmidb")
+    pairs += [(f"xdut.xcmp.{node}", "{vddl_set}") for node in high]
+    pairs += [(f"xdut.xcmp.{node}", 0) for node in low]
+    pairs += [("xdut.xcmp.srmida", "{vddl_set - 0.17}"), ("cmp_out", "{vddl_set}"),
+              ("xdut.xcmp.holdp", 0.6), ("xdut.xcmp.holdn", 0.6)]
+    return nodesets(pairs)
+
+
 def deck(header, netlist, temp, vin, vddl):
     bits = " ".join(f"t{bit}_a" for bit in range(4, -1, -1))
     lines = [
@@ -58,11 +105,18 @@ def deck(header, netlist, temp, vin, vddl):
         f'.include "{netlist}"',
         f'.include "{TOP}"',
         "",
-        "* Supplies at the search conditions, altered for the hold runs",
-        f"vsup   vsup     0        {SEARCH_VIN}",
+        "* Run conditions, search first. The hold runs change them by alterparam",
+        "* and reset, which keeps the sample's draw and starts each operating",
+        "* point from the levels of its own supplies and pins.",
+        f".param vin_set={SEARCH_VIN} vddl_set={SEARCH_VDDL} held=0",
+        ".param " + " ".join(f"hold{bit}=0" for bit in range(4, -1, -1)),
+        ".param rail={min(vin_set - 0.05, 3.1)}",
+        "",
+        "* Supplies and references",
+        "vsup   vsup     0        {vin_set}",
         "rsup   vsup     vin      50m",
         "cin    vin      0        1u",
-        f"vdl    vdl_src  0        {SEARCH_VDDL}",
+        "vdl    vdl_src  0        {vddl_set}",
         "rdl    vdl_src  vddl     10",
         "vrf    vref_src 0        0.6",
         "rrf    vref_src vref     10k",
@@ -79,36 +133,59 @@ def deck(header, netlist, temp, vin, vddl):
         "* Logic inputs: 40 kHz clock, reset and start",
         f"vclk   clk_a    0        pulse(0 {SEARCH_VDDL} 5u 10n 10n 12.49u 25u)",
         f"vrst   rst_a    0        pwl(0 {SEARCH_VDDL} 1u {SEARCH_VDDL} 1.01u 0 2u 0 2.01u {SEARCH_VDDL})",
-        f"vst    start_a  0        pwl(0 0 {T_START} 0 {T_START + 10e-9} {SEARCH_VDDL} "
-        f"{T_START + 30e-6} {SEARCH_VDDL} {T_START + 30.01e-6} 0)",
+        f"vst    start_a  0        pwl(0 0 {T_START:.6g} 0 {T_START + 10e-9:.6g} {SEARCH_VDDL} "
+        f"{T_START + 30e-6:.6g} {SEARCH_VDDL} {T_START + 30.01e-6:.6g} 0)",
+        "",
+        "* Trim logic. One threshold, so that no input is ever unknown, and output",
+        "* edges of a standard cell rather than slow ramps.",
         "ain    [clk_a rst_a start_a cmp_out] [clk rst_n start cmp] tobits",
-        ".model tobits adc_bridge in_low=0.5 in_high=0.7 rise_delay=1n fall_delay=1n",
+        f".model tobits adc_bridge in_low={SEARCH_VDDL / 2} in_high={SEARCH_VDDL / 2} "
+        "rise_delay=1n fall_delay=1n",
         "adut   [clk rst_n start cmp] [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] sar",
         '.model sar d_cosim simulation="ivlng" sim_args=["trim_sar.vvp"]',
         f"aout   [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] [sample_a cmpclk_a {bits} done_a] tovolts",
         f".model tovolts dac_bridge out_low=0 out_high={SEARCH_VDDL} out_undef=0 "
-        "input_load=1e-15 t_rise=10n t_fall=10n",
+        "input_load=1e-15 t_rise=200p t_fall=200p",
+        "",
+        "* Flip-flop input of the trim logic on CMP_OUT",
+        "xmcn   cmp_in   cmp_out  0        0        sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+        "xmcp   cmp_in   cmp_out  vddl     vddl     sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
         "",
         "* Hold selection: the found code from fixed sources, logic pins low",
-        "vhs    hsel     0        0",
+        "vhs    hsel     0        {held}",
+        "",
+        "* SAMPLE is held high through the operating point of every run, so that",
+        "* the hold capacitors have a DC path. Floating, they left Newton a",
+        "* conductance of about 10 fS and some samples ended in NaN.",
+        f"vpr    prime    0        pwl(0 {{vddl_set}} {T_PRIME:.6g} {{vddl_set}} {T_PRIME + 0.2e-9:.6g} 0)",
+        "",
     ]
     for bit in range(4, -1, -1):
         lines += [
-            f"vh{bit}    h{bit}       0        0",
+            f"vh{bit}    h{bit}       0        {{hold{bit} * vddl_set}}",
             f"bt{bit}    t{bit}_m     0        v = v(hsel) > 0.5 ? v(h{bit}) : v(t{bit}_a)",
             f"rt{bit}    t{bit}_m     trim{bit}    1k",
         ]
     lines += [
-        "bsm    sm_m     0        v = v(hsel) > 0.5 ? 0 : v(sample_a)",
+        "bsm    sm_m     0        v = max(v(prime), v(hsel) > 0.5 ? 0 : v(sample_a))",
         "rsm    sm_m     sample   1k",
         "bck    ck_m     0        v = v(hsel) > 0.5 ? 0 : v(cmpclk_a)",
         "rck    ck_m     cmp_clk  1k",
         "",
+        "* Routes between the trim logic and the block",
+        *[f"{'cw_' + pin:<10} {pin:<8} 0        {ROUTE_LOAD}" for pin in
+          ("trim4", "trim3", "trim2", "trim1", "trim0", "sample", "cmp_clk", "cmp_out")],
+        "",
         "xdut   vin vout 0 vddl ibias vref sel18 target sample cmp_clk cmp_out",
         "+      trim4 trim3 trim2 trim1 trim0 belay_rail",
         "",
-        "* The hold capacitors float while SAMPLE is low, so the operating point gets a start",
-        ".nodeset v(xdut.xcmp.holdp)=0.6 v(xdut.xcmp.holdn)=0.6",
+        "* Operating-point start",
+        "* The rhigh string turns every node NaN when Newton starts it from zero,",
+        "* so each tap starts at its ideal ratio. The hold capacitors float while",
+        "* SAMPLE is low, and the rail, the detector and the latches sit on",
+        "* nanoamps, so they start at the logic levels of the run's pins.",
+        *string_start(),
+        *logic_start(),
         "",
         ".control",
         "save v(vout) v(xdut.fb) v(sample) v(cmp_clk) " + " ".join(f"v(t{bit}_a)" for bit in range(4, -1, -1)),
@@ -120,28 +197,33 @@ def deck(header, netlist, temp, vin, vddl):
     for bit in range(4, -1, -1):
         lines += [
             f"meas tran pin{bit} find v(t{bit}_a) at={T_SEARCH - 5e-6}",
-            f"let h{bit} = (pin{bit} gt {SEARCH_VDDL / 2}) * {vddl}",
+            f"let h{bit} = pin{bit} gt {SEARCH_VDDL / 2}",
             f"set pin{bit}v = \"$&pin{bit}\"",
             f"set h{bit}v = \"$&h{bit}\"",
         ]
     lines += [
         "",
         "* Found code at the corner",
-        f"option temp={temp}",
-        f"alter vsup dc={vin}",
-        f"alter vdl dc={vddl}",
-        f"alter vhs dc={vddl}",
+        f"alterparam vin_set={vin}",
+        f"alterparam vddl_set={vddl}",
+        "alterparam held=1",
     ]
-    lines += [f"alter vh{bit} dc=$h{bit}v" for bit in range(4, -1, -1)]
+    lines += [f"alterparam hold{bit}=$h{bit}v" for bit in range(4, -1, -1)]
     lines += [
+        "reset",
+        "save v(vout)",
+        f"option temp={temp}",
         f"tran 100n {T_HOLD}",
         f"meas tran vtrim avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
         "set heldv = \"$&vtrim\"",
         "",
         "* Nominal code at the corner",
     ]
-    lines += [f"alter vh{bit} dc=0" for bit in range(4, -1, -1)]
+    lines += [f"alterparam hold{bit}=0" for bit in range(4, -1, -1)]
     lines += [
+        "reset",
+        "save v(vout)",
+        f"option temp={temp}",
         f"tran 100n {T_HOLD}",
         f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
         "echo pins = $pin4v $pin3v $pin2v $pin1v $pin0v",
@@ -226,9 +308,12 @@ def kicks(rows):
 
 
 def motions(rows):
-    """Output motion over the last 5 us before each hold instant, in uV."""
+    """Output motion over the last 5 us before each hold instant, in uV.
+
+    The falling edge of the operating-point SAMPLE comes before the start.
+    """
     return [abs(value_at(rows, 1, time) - value_at(rows, 1, time - MOTION_SPAN)) * 1e6
-            for time in edges(rows, 3, False)]
+            for time in edges(rows, 3, False) if time > T_START]
 
 
 # ----------------------------------------------------------------------------
