@@ -96,3 +96,60 @@ With SAMPLE low the comparator's hold capacitors have no DC path, and many
 operating points of the whole regulator failed to converge. The benches give
 those two nodes a nodeset at 0.6 V. The start-up bench instead starts from the
 all-zero state, since every supply there starts at 0 V.
+
+1.11 Trim operating points in NaN
+---------------------------------
+
+With only VOUT and FB given a start, the trim bench still ended in NaN on
+every node in typ sample 30002 of seed 3, and the samples that converged
+needed one to eight minutes of gmin stepping for each operating point. The
+comparator's hold nodes float while SAMPLE is low. Only gate tunnelling and
+junction leakage set them, near 0.95 V, so Newton saw a conductance in the
+femtosiemens range there and diverged from any other start. The bench now
+holds SAMPLE high through the operating point of each run and releases it
+10 us later. It starts every tap at its ideal ratio, and the level shifters,
+the detector, the local rail and the comparator latches at the levels of the
+run's own pins. The hold runs set their supplies and code by alterparam and
+reset, which keeps the sample's draw. Each operating point now converges
+directly in about 5 s.
+
+1.12 Time step collapse at the comparator strobe
+------------------------------------------------
+
+Typ samples 3 and 4 of the sign-off run stopped with a time step too small
+at 217 us and 67 us, both on a rising CMP_CLK edge. Rerun by hand with the
+same draws, each stop fell 12.9 ns after a CMP_CLK edge, when clki rose, or
+147 ns after it, when clki fell at the latch reset. The clki driver switched
+the tail and the five precharge devices within 0.1 ns. The input pair
+(4 um by 30 um) then formed its whole channel at once, and the model's drain
+share of that charge lifted the side nodes to 2.07 V, 0.87 V above VDDL,
+until the drain junctions of the precharge devices conducted. Newton failed
+within that step and did not recover at any smaller one. The clki driver was
+made weak (0.15 um wide, 2 um long for the pull-up and 12 um for the
+pull-down), so clki rises in about 10 ns and falls in about 20 ns, and the
+side nodes peak at 1.53 V. A 2 um pull-down still gave a 2 ns fall, and typ
+sample 10003 stopped at a latch reset. The block bench still makes every
+decision right with the same kickback (31 uV), and its idle current rose
+from 0.9 to 2.5 nA by the gate leakage of the longer pull-down.
+
+The bench had fed the logic pins through 10 ns ramps with no route load, its
+bridge read levels between 0.5 and 0.7 V as unknown, and CMP_OUT drove
+nothing. The pins now get 0.2 ns edges and 20 fF routes, the bridge has one
+threshold at VDDL / 2, and CMP_OUT drives a flip-flop input.
+
+1.13 First trim decision during the hold kick
+---------------------------------------------
+
+In typ sample 1 of the sign-off run the output still moved 15.4 mV in the
+last 5 us before the first decision, and sample 30001 of seed 3 moved
+15.7 mV in the same way. The cause was the first SAMPLE edge, not the slew of
+a downward move. The hold capacitor had settled near 0.95 V, and when its
+switch closed it put about 0.35 pC into the FBN tap. FB jumped by 76 mV and
+VOUT fell by 16 mV, which took about 15 us to recover, while a trial tracked
+for only 12.5 us. A trial now lasts three clock periods (75 us). SAMPLE rises
+half a period after the code update and falls at the end of the second
+period, and CMP_CLK is high for the second half of the third. The output
+therefore has 50 us from each code update to the hold instant. The search
+order and the inverted code[4] are unchanged, and a search takes 375 us.
+With the hold nodes left at 0.95 V the first decision now sees 0.2 uV of
+motion.

@@ -28,10 +28,12 @@ module trim_sar (
     // ------------------------------------------------------------------------
     // Search, on the rising edge
     // ------------------------------------------------------------------------
-    // A trial lasts three periods (75 us) from the code update: two of
-    // tracking and one of evaluation. A trial of two periods left the output
-    // 25 us to settle before the hold instant, and a downward 8-step move
-    // slews at 2.1 mV/us and then recovers from a cut-off pass gate.
+    // A trial lasts three periods (75 us) from its code update: two of
+    // tracking and one of evaluation. The third period is there because a
+    // stale hold capacitor puts about 0.35 pC into FBN when SAMPLE first
+    // rises, and the output needs some 15 us to recover. Tracking for 37.5 us
+    // and holding 50 us after the update covers that and the slow downward
+    // moves. Two periods left 12.5 us of tracking.
     // The decision of a trial is taken at the first edge of the next one.
 
     always_ff @(posedge clk or negedge rst_n) begin

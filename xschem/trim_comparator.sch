@@ -592,16 +592,16 @@ C {lab_pin.sym} 1220 2170 2 1 {name=l183 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1220 2110 2 1 {name=l184 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1180 2140 0 0 {name=l185 sig_type=std_logic lab=evalb}
 C {lab_pin.sym} 1220 2140 2 1 {name=l186 sig_type=std_logic lab=VDDL}
-T {Weak clki driver: rises in about 15 ns and falls in about 2 ns, so the tail and the precharge devices hand over gradually. With 0.1 ns edges the input pair's channel charge lifted the side nodes 0.9 V above VDDL and the transient stopped at the evaluation and reset edges} 1290 2120 0 0 0.2 0.2 {}
+T {Weak clki driver. clki rises in about 10 ns and falls in about 20 ns, so the tail and the precharge devices hand over gradually. With 0.1 ns edges the input pair's channel charge lifted the side nodes 0.9 V above VDDL, and the transient stopped at the evaluation and reset edges} 1290 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2300 0 0 {name=MEVN3
-l=2u
+l=12u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {weak pull-down of the clki driver, as MEVP3} 1290 2280 0 0 0.2 0.2 {}
+T {weak pull-down of the clki driver, as MEVP3. A 2 um length still gave a 2 ns fall, and the latch reset stopped the transient} 1290 2280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2270 2 1 {name=l187 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1220 2330 2 1 {name=l188 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1180 2300 0 0 {name=l189 sig_type=std_logic lab=evalb}
