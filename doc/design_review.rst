@@ -80,7 +80,8 @@ The findings of the plan review are listed in the following table.
      - 27 C, 1 mA, a downward trial: the output falls at 2.1 mV/us and was
        not settled at the decision.
      - medium
-     - Two clock periods per trial, largest move 8 steps.
+     - Three clock periods per trial (75 us), 50 us from the code update to
+       the hold instant, largest move 8 steps.
      - ``trim`` bench prints the output motion in the last 5 us before each
        decision.
    * - DR-09
@@ -166,9 +167,11 @@ read. The findings are listed in the following table.
      - Sign-off run, typ 1.8 V range and scattered other points: every node
        NaN after gmin and source stepping, 28 of 108 runs without a value.
      - high
-     - The floating comparator hold nodes were found to be the cause. The
-       sign-off options put 0.1 pS on every node (``rshunt=1e13``), which
-       moves the output by under 0.1 mV. No device was changed.
+     - Operating points start from nodesets at the ideal string ratios with
+       ``noopiter``, 1 pS on every node (``rshunt``) for the hold and selector
+       nodes, and an electronic load with compliance. No device was changed.
+       Five of 87 plain-bench runs still have no operating point (1.8 V
+       range, typ at 100 uA and fast), listed in the pending list.
      - Every bench of the configuration at every corner and sample, which
        fails a run without a value.
    * - RV-02
@@ -176,9 +179,13 @@ read. The findings are listed in the following table.
        too small. Sample 1 moved 15.4 mV in the 5 us before its first
        decision.
      - high
-     - See section 5.
-     - ``trimmed_error`` row with 24 samples, and the motion printed before
-       every decision.
+     - The comparator's clock driver was made weak so that the StrongARM
+       input pair no longer lifts its side nodes above VDDL, SAMPLE is held
+       high through each operating point, and a trial lasts three clock
+       periods, which gives the output 50 us from each code update to the
+       hold instant.
+     - ``trimmed_error`` row, 24 of 24 samples with a value (11.4 mV at
+       worst), and the motion printed before every decision.
    * - RV-03
      - fast, 1 mA, 1.2 V range, 20 mOhm: 45.9 degrees of main-loop margin on
        the schematic, too little to survive extraction.

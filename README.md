@@ -39,33 +39,49 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 
 ## 2. Results
 
-The figures below come from the sign-off run on a clean clone on 2026-12-24
-(`signoff run signoff/belay_rail.toml`), simulated on the schematic with
-estimated wire loads. Nothing is drawn or extracted yet, and the run ended
-SIGNOFF FAIL before the open items were listed, because several operating
-points did not converge. Every miss is listed in `signoff/pending`.
+The figures below come from `signoff sim signoff/belay_rail.toml BENCH` run on
+2026-12-24 for every bench at the corners of its rows, with the configuration
+and circuit of this commit. They are simulated on the schematic with estimated
+wire loads. Nothing is drawn or extracted yet. Every miss and every run without
+a value is listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
-| Output error, typical | 1.5 % | 1.31 % (1.2 V range) | 1 of 2 |
-| Output error, all corners | 3 % | 1.51 % | 5 of 6 |
-| Undershoot, 10 uA to 20 mA | 60 mV | 39.7 mV | 5 of 6 |
-| Main-loop phase margin | 45 deg | 55.2 deg | 22 of 24 |
+| Output error, typical | 1.5 % | 1.27 % (1.2 V range) | 2 of 2 |
+| Output error, all corners | 3 % | 1.49 % | 5 of 6 |
+| Undershoot, 10 uA to 20 mA | 60 mV | 37.0 mV | 5 of 6 |
+| Main-loop phase margin | 45 deg | 51.5 deg | 22 of 24 |
 | Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 22 of 24 |
-| Start-up | 500 us | 254 us | 18 of 24 |
-| Quiescent current, typical | 5 uA | 3.40 uA (1.2 V range) | 1 of 2 |
-| Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.777 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 48.8 dB | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | 5.44 mV | 7 of 24 |
+| Start-up | 500 us | 600 us (fast, 10 uA, VDDL late) | 24 of 24 |
+| Quiescent current, typical | 5 uA | 3.80 uA (1.8 V range) | 2 of 2 |
+| Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.778 V | 1 of 1 |
+| PSRR at 1 MHz | 30 dB | 48.6 dB | 6 of 6 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | 11.4 mV | 24 of 24 |
+| Untrimmed error (reported) | none | 7.9 mV | 24 of 24 |
 | Line regulation (stretch) | 5 mV/V | 0.98 mV/V | 3 of 3 |
 | Current efficiency (stretch) | 99.7 % | 99.45 % | 5 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 45.9 deg | 17 of 18 |
-| Peak bias-loop gain (own row) | -0.915 dB | -3.85 dB | 28 of 30 |
+| Mid-load main-loop margin (own row) | 45 deg | 45.9 deg | 16 of 18 |
+| Peak bias-loop gain (own row) | -0.915 dB | -3.85 dB | 27 of 30 |
 
-The `sense` bench (`make sense`, typical corner, schematic) gives the replica
-current I55 x M / Io as 1.161 at 10 uA, 1.035 at 1 mA, 1.015 at 5 mA and
-1.003 at 20 mA, and the tail boost Iv / I55 as 2.94, 2.80, 2.66 and 2.57. Its
-100 uA point did not converge.
+The runs without a value are operating points of the 1.8 V range that still
+do not converge at the typical corner (100 uA) and the fast corner. The
+operating points start from the ideal string ratios (`benches/start.inc`)
+with a 1 pS shunt on every node, as set out in the design failure notes
+(`doc/failures.rst`, 1.11). The start-up miss is a leak of the comparator's
+sampling switch while VDDL is absent.
+
+The `sense` bench (`make sense`, typical corner, schematic, same day) measures
+the replica and tail currents through ammeters in the ISENSE and TAIL nets.
+It gives the replica current I55 x M / Io and the tail boost Iv / I55 shown
+below.
+
+| Load | I55 x M / Io | Iv / I55 |
+|---|---|---|
+| 10 uA | 1.162 | 2.95 |
+| 100 uA | 1.073 | 2.93 |
+| 1 mA | 1.035 | 2.80 |
+| 5 mA | 1.015 | 2.66 |
+| 20 mA | 1.003 | 2.57 |
 
 ## 3. Set-up
 
