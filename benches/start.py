@@ -1,40 +1,102 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# start.py    operating-point start of the feedback string
+# start.py    operating-point start of the feedback string and the logic
 # ----------------------------------------------------------------------------
 
 import argparse
 import sys
 
-UNITS   = 666
-NOMINAL = 333
+UNITS     = 666
+NOMINAL   = 333
+TREE_BASE = {"tree12": 348, "tree18": 237}   # tap of the first level-0 leaf
+LEVELS    = 4                                 # code[0..3]; code[4] is inverted
+RAIL      = "{min(vdd - 0.22, 3.08)}"         # clamped local rail of fb_ladder
+
+# Comparator with SAMPLE and CMP_CLK low: tracking off, latch reset high
+CMP_HIGH = ("clkb", "evalb", "outa", "outb", "q", "sampb", "sampd", "seta", "setb",
+            "sidea", "sideb", "slowb", "slowe", "tail", "trackb")
+CMP_LOW  = ("clki", "clkr", "evmid", "outab", "outbb", "qb", "samp", "slowd", "track", "srmidb")
+
+
+def tap_node(prefix, tap):
+    return f"{prefix}fbn" if tap == NOMINAL else f"{prefix}xfb.tap[{tap}]"
+
+
+def tree_taps(base):
+    """Tap under each selector node with every TRIM pin low.
+
+    A level-0 node picks tap base-2i (code[0] low), a node of level L below 4
+    follows its even child, and the level-4 node follows tree_3[1] (code[4]
+    high inside the block when its pin is low).
+    """
+    taps = {}
+    for level in range(LEVELS):
+        for node in range(16 >> level):
+            taps[(level, node)] = base - 2 * node * (1 << level)
+    taps[(LEVELS, None)] = taps[(LEVELS - 1, 1)]
+    return taps
 
 
 def nodesets(prefix, name):
+    sets = [(f"v(vout)", "{vnom}"), (f"v({prefix}fb)", 0.6),
+            (f"v({prefix}xcmp.holdp)", 0.6), (f"v({prefix}xcmp.holdn)", 0.6)]
+    for tap in range(1, UNITS):
+        sets.append((f"v({tap_node(prefix, tap)})", f"{{vnom*{tap}/{UNITS}}}"))
+    for tree, base in TREE_BASE.items():
+        for (level, node), tap in tree_taps(base).items():
+            where = f"{tree}_{level}" if node is None else f"{tree}_{level}[{node}]"
+            sets.append((f"v({prefix}xfb.{where})", f"{{vnom*{tap}/{UNITS}}}"))
+    # Analog nodes at their levels for a load of a few mA, between the
+    # extremes of 10 uA and 20 mA, so that the first Newton step keeps the
+    # pass device's gate, and so its current, in range.
+    sets += [(f"v({prefix}xbuf.vrefi)", 0.6), (f"v({prefix}vg)", "{vdd - 0.8}"), (f"v({prefix}vr)", "{vdd - 0.8}"),
+             (f"v({prefix}tail)", 1.3), (f"v({prefix}isense)", 0.82),
+             (f"v({prefix}xbuf.a)", 0.6), (f"v({prefix}xbuf.b)", 0.63),
+             (f"v({prefix}xbuf.pu)", "{vdd - 1.0}"), (f"v({prefix}xbuf.yg)", "{vdd - 0.21}"),
+             (f"v({prefix}xbuf.yr)", "{vdd - 0.21}"), (f"v({prefix}xabl.pd)", "{vdd - 0.95}")]
+    sets += [(f"v({prefix}xfb.rail)", RAIL), (f"v({prefix}xfb.good)", RAIL),
+             (f"v({prefix}xfb.sense)", 0), (f"v({prefix}xfb.bad)", 0)]
+    sets += [(f"v({prefix}xfb.clamp[{stage}])", f"{{{RAIL[1:-1]} * {stage + 1} / 4}}")
+             for stage in range(3)]
+    for bit in range(6):
+        # TRIM pins idle low; SEL18 at the run's range
+        low, high = ("{vddl * vsel}", "{vddl * (1 - vsel)}") if bit == 5 else (0, "{vddl}")
+        on, off = ((f"{{{RAIL[1:-1]} * vsel}}", f"{{{RAIL[1:-1]} * (1 - vsel)}}") if bit == 5
+                   else (0, RAIL))
+        sets += [
+            (f"v({prefix}xfb.in_t[{bit}])", low), (f"v({prefix}xfb.in_b[{bit}])", high),
+            (f"v({prefix}xfb.sa[{bit}])", on), (f"v({prefix}xfb.sb[{bit}])", off),
+            (f"v({prefix}xfb.code[{bit}])", on), (f"v({prefix}xfb.code_b[{bit}])", off),
+        ]
+    sets += [(f"v({prefix}xcmp.{node})", "{vddl}") for node in CMP_HIGH]
+    sets += [(f"v({prefix}xcmp.{node})", 0) for node in CMP_LOW]
+    sets += [(f"v({prefix}xcmp.srmida)", "{vddl - 0.17}"), ("v(cmp_out)", "{vddl}")]
+
     lines = [
         "* ----------------------------------------------------------------------------",
-        f"* {name}    operating-point start of the feedback string",
+        f"* {name}    operating-point start of the feedback string and the logic",
         "* ----------------------------------------------------------------------------",
         "* Written by benches/start.py, do not edit",
         "",
         "* A Newton step that throws a tap far from its value stops the r3_cmc",
         "* instances of the string from conducting, and every node turns NaN, so",
-        "* gmin stepping (noopiter in the sign-off options) starts from the ideal",
-        "* string ratios. The hold capacitors float while SAMPLE is low. A run",
-        "* with uic must not include this file, since ngspice then takes every",
-        "* nodeset as an initial value.",
+        "* every node that is not a device's own starts near its value: the ideal",
+        "* string ratios, the selector nodes at the taps that the idle TRIM pins",
+        "* pick, the buffer and mirror at a load of a few mA, the shifters,",
+        "* detector and rail at their levels for the run's supplies and range,",
+        "* and the comparator with SAMPLE and CMP_CLK low. Newton starts from",
+        "* here; gmin stepping follows only where it fails.",
+        "* The hold capacitors float while SAMPLE is low. A run with uic must not",
+        "* include this file, since ngspice then takes every nodeset as an",
+        "* initial value.",
         "",
-        f".nodeset v(vout)={{vnom}} v({prefix}fb)=0.6",
-        f".nodeset v({prefix}xcmp.holdp)=0.6 v({prefix}xcmp.holdn)=0.6",
     ]
-    for tap in range(1, UNITS):
-        node = f"{prefix}fbn" if tap == NOMINAL else f"{prefix}xfb.tap[{tap}]"
-        lines.append(f".nodeset v({node})={{vnom*{tap}/{UNITS}}}")
+    lines += [f".nodeset {node}={value}" for node, value in sets]
     return "\n".join(lines) + "\n"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the nodesets of the string taps")
+    parser = argparse.ArgumentParser(description="write the operating-point nodesets of the regulator")
     parser.add_argument("prefix", help="instance path of the regulator, 'xdut.' or '' for a hand-wired bench")
     parser.add_argument("name", help="name of the include, for its banner")
     arguments = parser.parse_args()

@@ -1,17 +1,24 @@
 * ----------------------------------------------------------------------------
-* start_wired.inc    operating-point start of the feedback string
+* start_wired.inc    operating-point start of the feedback string and the logic
 * ----------------------------------------------------------------------------
 * Written by benches/start.py, do not edit
 
 * A Newton step that throws a tap far from its value stops the r3_cmc
 * instances of the string from conducting, and every node turns NaN, so
-* gmin stepping (noopiter in the sign-off options) starts from the ideal
-* string ratios. The hold capacitors float while SAMPLE is low. A run
-* with uic must not include this file, since ngspice then takes every
-* nodeset as an initial value.
+* every node that is not a device's own starts near its value: the ideal
+* string ratios, the selector nodes at the taps that the idle TRIM pins
+* pick, the buffer and mirror at a load of a few mA, the shifters,
+* detector and rail at their levels for the run's supplies and range,
+* and the comparator with SAMPLE and CMP_CLK low. Newton starts from
+* here; gmin stepping follows only where it fails.
+* The hold capacitors float while SAMPLE is low. A run with uic must not
+* include this file, since ngspice then takes every nodeset as an
+* initial value.
 
-.nodeset v(vout)={vnom} v(fb)=0.6
-.nodeset v(xcmp.holdp)=0.6 v(xcmp.holdn)=0.6
+.nodeset v(vout)={vnom}
+.nodeset v(fb)=0.6
+.nodeset v(xcmp.holdp)=0.6
+.nodeset v(xcmp.holdn)=0.6
 .nodeset v(xfb.tap[1])={vnom*1/666}
 .nodeset v(xfb.tap[2])={vnom*2/666}
 .nodeset v(xfb.tap[3])={vnom*3/666}
@@ -677,3 +684,146 @@
 .nodeset v(xfb.tap[663])={vnom*663/666}
 .nodeset v(xfb.tap[664])={vnom*664/666}
 .nodeset v(xfb.tap[665])={vnom*665/666}
+.nodeset v(xfb.tree12_0[0])={vnom*348/666}
+.nodeset v(xfb.tree12_0[1])={vnom*346/666}
+.nodeset v(xfb.tree12_0[2])={vnom*344/666}
+.nodeset v(xfb.tree12_0[3])={vnom*342/666}
+.nodeset v(xfb.tree12_0[4])={vnom*340/666}
+.nodeset v(xfb.tree12_0[5])={vnom*338/666}
+.nodeset v(xfb.tree12_0[6])={vnom*336/666}
+.nodeset v(xfb.tree12_0[7])={vnom*334/666}
+.nodeset v(xfb.tree12_0[8])={vnom*332/666}
+.nodeset v(xfb.tree12_0[9])={vnom*330/666}
+.nodeset v(xfb.tree12_0[10])={vnom*328/666}
+.nodeset v(xfb.tree12_0[11])={vnom*326/666}
+.nodeset v(xfb.tree12_0[12])={vnom*324/666}
+.nodeset v(xfb.tree12_0[13])={vnom*322/666}
+.nodeset v(xfb.tree12_0[14])={vnom*320/666}
+.nodeset v(xfb.tree12_0[15])={vnom*318/666}
+.nodeset v(xfb.tree12_1[0])={vnom*348/666}
+.nodeset v(xfb.tree12_1[1])={vnom*344/666}
+.nodeset v(xfb.tree12_1[2])={vnom*340/666}
+.nodeset v(xfb.tree12_1[3])={vnom*336/666}
+.nodeset v(xfb.tree12_1[4])={vnom*332/666}
+.nodeset v(xfb.tree12_1[5])={vnom*328/666}
+.nodeset v(xfb.tree12_1[6])={vnom*324/666}
+.nodeset v(xfb.tree12_1[7])={vnom*320/666}
+.nodeset v(xfb.tree12_2[0])={vnom*348/666}
+.nodeset v(xfb.tree12_2[1])={vnom*340/666}
+.nodeset v(xfb.tree12_2[2])={vnom*332/666}
+.nodeset v(xfb.tree12_2[3])={vnom*324/666}
+.nodeset v(xfb.tree12_3[0])={vnom*348/666}
+.nodeset v(xfb.tree12_3[1])={vnom*332/666}
+.nodeset v(xfb.tree12_4)={vnom*332/666}
+.nodeset v(xfb.tree18_0[0])={vnom*237/666}
+.nodeset v(xfb.tree18_0[1])={vnom*235/666}
+.nodeset v(xfb.tree18_0[2])={vnom*233/666}
+.nodeset v(xfb.tree18_0[3])={vnom*231/666}
+.nodeset v(xfb.tree18_0[4])={vnom*229/666}
+.nodeset v(xfb.tree18_0[5])={vnom*227/666}
+.nodeset v(xfb.tree18_0[6])={vnom*225/666}
+.nodeset v(xfb.tree18_0[7])={vnom*223/666}
+.nodeset v(xfb.tree18_0[8])={vnom*221/666}
+.nodeset v(xfb.tree18_0[9])={vnom*219/666}
+.nodeset v(xfb.tree18_0[10])={vnom*217/666}
+.nodeset v(xfb.tree18_0[11])={vnom*215/666}
+.nodeset v(xfb.tree18_0[12])={vnom*213/666}
+.nodeset v(xfb.tree18_0[13])={vnom*211/666}
+.nodeset v(xfb.tree18_0[14])={vnom*209/666}
+.nodeset v(xfb.tree18_0[15])={vnom*207/666}
+.nodeset v(xfb.tree18_1[0])={vnom*237/666}
+.nodeset v(xfb.tree18_1[1])={vnom*233/666}
+.nodeset v(xfb.tree18_1[2])={vnom*229/666}
+.nodeset v(xfb.tree18_1[3])={vnom*225/666}
+.nodeset v(xfb.tree18_1[4])={vnom*221/666}
+.nodeset v(xfb.tree18_1[5])={vnom*217/666}
+.nodeset v(xfb.tree18_1[6])={vnom*213/666}
+.nodeset v(xfb.tree18_1[7])={vnom*209/666}
+.nodeset v(xfb.tree18_2[0])={vnom*237/666}
+.nodeset v(xfb.tree18_2[1])={vnom*229/666}
+.nodeset v(xfb.tree18_2[2])={vnom*221/666}
+.nodeset v(xfb.tree18_2[3])={vnom*213/666}
+.nodeset v(xfb.tree18_3[0])={vnom*237/666}
+.nodeset v(xfb.tree18_3[1])={vnom*221/666}
+.nodeset v(xfb.tree18_4)={vnom*221/666}
+.nodeset v(xbuf.vrefi)=0.6
+.nodeset v(vg)={vdd - 0.8}
+.nodeset v(vr)={vdd - 0.8}
+.nodeset v(tail)=1.3
+.nodeset v(isense)=0.82
+.nodeset v(xbuf.a)=0.6
+.nodeset v(xbuf.b)=0.63
+.nodeset v(xbuf.pu)={vdd - 1.0}
+.nodeset v(xbuf.yg)={vdd - 0.21}
+.nodeset v(xbuf.yr)={vdd - 0.21}
+.nodeset v(xabl.pd)={vdd - 0.95}
+.nodeset v(xfb.rail)={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.good)={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.sense)=0
+.nodeset v(xfb.bad)=0
+.nodeset v(xfb.clamp[0])={min(vdd - 0.22, 3.08) * 1 / 4}
+.nodeset v(xfb.clamp[1])={min(vdd - 0.22, 3.08) * 2 / 4}
+.nodeset v(xfb.clamp[2])={min(vdd - 0.22, 3.08) * 3 / 4}
+.nodeset v(xfb.in_t[0])=0
+.nodeset v(xfb.in_b[0])={vddl}
+.nodeset v(xfb.sa[0])=0
+.nodeset v(xfb.sb[0])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.code[0])=0
+.nodeset v(xfb.code_b[0])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.in_t[1])=0
+.nodeset v(xfb.in_b[1])={vddl}
+.nodeset v(xfb.sa[1])=0
+.nodeset v(xfb.sb[1])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.code[1])=0
+.nodeset v(xfb.code_b[1])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.in_t[2])=0
+.nodeset v(xfb.in_b[2])={vddl}
+.nodeset v(xfb.sa[2])=0
+.nodeset v(xfb.sb[2])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.code[2])=0
+.nodeset v(xfb.code_b[2])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.in_t[3])=0
+.nodeset v(xfb.in_b[3])={vddl}
+.nodeset v(xfb.sa[3])=0
+.nodeset v(xfb.sb[3])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.code[3])=0
+.nodeset v(xfb.code_b[3])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.in_t[4])=0
+.nodeset v(xfb.in_b[4])={vddl}
+.nodeset v(xfb.sa[4])=0
+.nodeset v(xfb.sb[4])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.code[4])=0
+.nodeset v(xfb.code_b[4])={min(vdd - 0.22, 3.08)}
+.nodeset v(xfb.in_t[5])={vddl * vsel}
+.nodeset v(xfb.in_b[5])={vddl * (1 - vsel)}
+.nodeset v(xfb.sa[5])={min(vdd - 0.22, 3.08) * vsel}
+.nodeset v(xfb.sb[5])={min(vdd - 0.22, 3.08) * (1 - vsel)}
+.nodeset v(xfb.code[5])={min(vdd - 0.22, 3.08) * vsel}
+.nodeset v(xfb.code_b[5])={min(vdd - 0.22, 3.08) * (1 - vsel)}
+.nodeset v(xcmp.clkb)={vddl}
+.nodeset v(xcmp.evalb)={vddl}
+.nodeset v(xcmp.outa)={vddl}
+.nodeset v(xcmp.outb)={vddl}
+.nodeset v(xcmp.q)={vddl}
+.nodeset v(xcmp.sampb)={vddl}
+.nodeset v(xcmp.sampd)={vddl}
+.nodeset v(xcmp.seta)={vddl}
+.nodeset v(xcmp.setb)={vddl}
+.nodeset v(xcmp.sidea)={vddl}
+.nodeset v(xcmp.sideb)={vddl}
+.nodeset v(xcmp.slowb)={vddl}
+.nodeset v(xcmp.slowe)={vddl}
+.nodeset v(xcmp.tail)={vddl}
+.nodeset v(xcmp.trackb)={vddl}
+.nodeset v(xcmp.clki)=0
+.nodeset v(xcmp.clkr)=0
+.nodeset v(xcmp.evmid)=0
+.nodeset v(xcmp.outab)=0
+.nodeset v(xcmp.outbb)=0
+.nodeset v(xcmp.qb)=0
+.nodeset v(xcmp.samp)=0
+.nodeset v(xcmp.slowd)=0
+.nodeset v(xcmp.track)=0
+.nodeset v(xcmp.srmidb)=0
+.nodeset v(xcmp.srmida)={vddl - 0.17}
+.nodeset v(cmp_out)={vddl}

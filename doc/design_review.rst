@@ -167,11 +167,12 @@ read. The findings are listed in the following table.
      - Sign-off run, typ 1.8 V range and scattered other points: every node
        NaN after gmin and source stepping, 28 of 108 runs without a value.
      - high
-     - Operating points start from nodesets at the ideal string ratios with
-       ``noopiter``, 1 pS on every node (``rshunt``) for the hold and selector
-       nodes, and an electronic load with compliance. No device was changed.
-       Five of 87 plain-bench runs still have no operating point (1.8 V
-       range, typ at 100 uA and fast), listed in the pending list.
+     - Operating points start from nodesets on every node that is not a
+       device's own (the string at its ideal ratios, the selector, shifters,
+       rail and detector, the comparator and the buffer), 1 pS on every node
+       (``rshunt``) for the hold and selector nodes, and an electronic load
+       with compliance. No device was changed. Every run of the plain
+       benches now has an operating point at the three corners.
      - Every bench of the configuration at every corner and sample, which
        fails a run without a value.
    * - RV-02

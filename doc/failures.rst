@@ -223,3 +223,81 @@ therefore has 50 us from each code update to the hold instant. The search
 order and the inverted code[4] are unchanged, and a search takes 375 us.
 With the hold nodes left at 0.95 V the first decision now sees 0.2 uV of
 motion.
+
+1.18 Operating points still lost on the 1.8 V range
+---------------------------------------------------
+
+After 1.11, five of 87 runs of the plain benches still had no operating
+point: the typical corner at 100 uA and the fast corner on the 1.8 V range,
+in the stability and load-step benches. Only the string and FB started near
+their values. The selector nodes, the shifters, the detector, the local rail,
+the comparator and the buffer all started from 0 V, so the first Newton step
+still moved the rail by 3 V and the pass gate far enough that the pass device
+carried amperes, and gmin stepping from that state failed in the same way as
+before. ``benches/start.py`` now writes a start for every node that is not a
+device's own: the selector nodes at the taps that the idle TRIM pins pick,
+the shifters and code lines at the run's range, the rail, clamp and detector
+at their levels for the run's supplies, the comparator with SAMPLE and
+CMP_CLK low, and the buffer and mirror at a load of a few mA. Newton then
+converges from the start, and ``noopiter`` was dropped from the sign-off
+options. No device was changed. Every run of the stab, loadstep, quiescent,
+psrr, dropout, linereg and sense benches has an operating point at the
+typical, slow and fast corners (``signoff sim`` of each bench, schematic,
+2026-12-24).
+
+1.19 Sampling switch leaked out of the nominal tap without VDDL
+---------------------------------------------------------------
+
+At the fast corner, 10 uA, 1.2 V range, with VDDL 200 us late, the output
+stayed 2.9 % high to the end of the start-up run. The comparator's INP
+sampling PMOS had its n-well on VDDL. With VDDL at 0 V and INP at 0.6 V, its
+source junction to the well was forward biased, and about 50 nA left the
+nominal tap FBN, which is also a tap of the string that sets FB. The PMOS
+sampling switches now have their wells on their own inputs, INP and INN, so
+the junction never conducts. The same case settles in 27 us (``signoff sim``
+startup, fast, schematic, 2026-12-24).
+
+1.20 Output overshoot after a late selector at the slow corner
+--------------------------------------------------------------
+
+At the slow corner (2.0 V, -40 C), 10 uA, 1.2 V range, with VDDL 200 us
+late, the output rises to 1.249 V at about 68 us and is still 1.236 V, 3.0 %
+high, at the end of the 600 us start-up run (``signoff sim`` startup and a
+rerun of the same deck with probes, schematic, 2026-12-24). The local rail
+is charged by about 90 nA into about 3 pF and passes 1 V only 45 us after
+the input ramp starts. Until then every selector switch is off, and FB
+floats, held to VOUT by the 3 pF feed-forward capacitor. The loop therefore
+holds VOUT at 0.588 V, near VREF, with the pass device off. When the rail
+passes about 1.06 V the selector conducts weakly, the loop sees half of the
+output, pulls VG down to 0.86 V and charges the output with tens of mA; the
+pull-up of VG at 10 uA stops that late, and with 10 uA of load and the pass
+device off nothing discharges the 470 nF afterwards. The same stall happens
+with VDDL on time; a probe rerun of the same deck with VDDL on time settled
+at 100 us without the overshoot, so the margin of that case is small too.
+
+Attempts so far: (1) the sampling-switch wells of 1.19, which mended the fast
+case and left this one; (2) a rail feed four times as strong (0.3 um by
+25 um, about 350 nA at the typical corner). The rail then passes 1.3 V at
+25 us, the overshoot falls to 1.235 V (2.9 %) and the output enters the
+2 % band only near 480 us (probe rerun of the same deck with the changed
+feed, schematic, 2026-12-24). That costs about 0.27 uA of quiescent current at
+the typical corner and leaves the stall and the slam in place, so it was not
+kept. (3) A smaller rail capacitor (0.5 pF) with the feed at 0.3 um by
+50 um still overshot to 1.233 V: a faster rail shortens the stall but not
+the slam, whose cause is the loop's slew after a large step, with about
+30 mA through the pass device when the selector arrives and a slow pull-up
+of VG at light load.
+
+Fix: a soft start of the reference inside ``ecm_buffer``. VREF reaches the
+input pair through 3 MOhm (rhigh, 0.5 um by 1020 um) with 5 pF (cmim) to
+ground, about 15 us. When the selector conducts late, the output now
+follows the filtered reference up instead of being pulled at full drive.
+Tried first: 5 MOhm with 2 pF (10 us), which still overshot to 1.209 V; and
+5 MOhm with 3 pF, which settled in 107 us but cut the typical PSRR at
+1 MHz to 38.7 dB. With 3 MOhm and 5 pF all 24 start-up runs are met,
+the worst at 246.75 us (slow, 20 mA, 1.8 V range, VDDL late) and the slow
+10 uA VDDL-late case at 104 us; the typical PSRR fell from 48.6 dB to
+44.7 dB at 1 MHz, against the 30 dB limit (``signoff sim`` startup and
+psrr at the corners named, schematic, 2026-12-24). The filter carries only the gate
+leakage of the input pair, so its DC drop is far below the 3.6 mV trim
+step.

@@ -24,3 +24,17 @@ def test_taps_follow_the_ideal_ratio():
     assert ".nodeset v(xdut.fbn)={vnom*333/666}" in text
     assert ".nodeset v(xdut.xfb.tap[665])={vnom*665/666}" in text
     assert "tap[333]" not in text and "tap[666]" not in text
+
+
+def test_selector_nodes_follow_the_idle_code():
+    text = (ROOT / "benches" / "start.inc").read_text()
+    # pins low: code[3:0] low picks the even leaf, code[4] high picks tree_3[1]
+    assert ".nodeset v(xdut.xfb.tree12_0[0])={vnom*348/666}" in text
+    assert ".nodeset v(xdut.xfb.tree12_4)={vnom*332/666}" in text
+    assert ".nodeset v(xdut.xfb.tree18_4)={vnom*221/666}" in text
+
+
+def test_range_shifter_follows_sel18():
+    text = (ROOT / "benches" / "start_wired.inc").read_text()
+    assert ".nodeset v(xfb.code[5])={min(vdd - 0.22, 3.08) * vsel}" in text
+    assert ".nodeset v(xfb.code[0])=0" in text

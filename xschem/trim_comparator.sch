@@ -26,6 +26,7 @@ C {lab_pin.sym} 20 -530 2 1 {name=l2 sig_type=std_logic lab=holdp}
 C {lab_pin.sym} -20 -560 0 0 {name=l3 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 -560 2 1 {name=l4 sig_type=std_logic lab=GND}
 T {n 0.2u and p 0.27u, so channel and overlap charges cancel at 0.6 V. Small for low hold leakage} 90 -580 0 0 0.2 0.2 {}
+T {p wells on the inputs: a well on VDDL leaks out of the string tap while VDDL is absent} 90 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MSWPP
 l=0.13u
 w=0.27u
@@ -37,7 +38,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -370 2 1 {name=l5 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -430 2 1 {name=l6 sig_type=std_logic lab=holdp}
 C {lab_pin.sym} -20 -400 0 0 {name=l7 sig_type=std_logic lab=trackb}
-C {lab_pin.sym} 20 -400 2 1 {name=l8 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 20 -400 2 1 {name=l8 sig_type=std_logic lab=INP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -560 0 0 {name=MSWNN
 l=0.13u
 w=0.2u
@@ -61,7 +62,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 -370 2 1 {name=l13 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 -430 2 1 {name=l14 sig_type=std_logic lab=holdn}
 C {lab_pin.sym} 1180 -400 0 0 {name=l15 sig_type=std_logic lab=trackb}
-C {lab_pin.sym} 1220 -400 2 1 {name=l16 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 1220 -400 2 1 {name=l16 sig_type=std_logic lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 0 -220 0 0 {name=CHOLDP
 model=cap_cmim
 w=25.8u

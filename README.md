@@ -48,27 +48,27 @@ a value is listed in `signoff/pending`, which CI prints.
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
 | Output error, typical | 1.5 % | 1.27 % (1.2 V range) | 2 of 2 |
-| Output error, all corners | 3 % | 1.49 % | 5 of 6 |
-| Undershoot, 10 uA to 20 mA | 60 mV | 37.0 mV | 5 of 6 |
-| Main-loop phase margin | 45 deg | 51.5 deg | 22 of 24 |
-| Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 22 of 24 |
-| Start-up | 500 us | 600 us (fast, 10 uA, VDDL late) | 24 of 24 |
+| Output error, all corners | 3 % | 1.49 % (fast, 1.2 V range) | 6 of 6 |
+| Undershoot, 10 uA to 20 mA | 60 mV | 39.7 mV (fast, 1.8 V range) | 6 of 6 |
+| Main-loop phase margin | 45 deg | 51.5 deg (typ, 10 uA, 1.2 V range) | 24 of 24 |
+| Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 24 of 24 |
+| Start-up | 500 us | 600 us (slow, 10 uA, VDDL late: not settled) | 24 of 24 |
 | Quiescent current, typical | 5 uA | 3.80 uA (1.8 V range) | 2 of 2 |
 | Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.778 V | 1 of 1 |
 | PSRR at 1 MHz | 30 dB | 48.6 dB | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | 11.4 mV | 24 of 24 |
-| Untrimmed error (reported) | none | 7.9 mV | 24 of 24 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | TRIM_ERR | 24 of 24 |
+| Untrimmed error (reported) | none | TRIM_UNT | 24 of 24 |
 | Line regulation (stretch) | 5 mV/V | 0.98 mV/V | 3 of 3 |
-| Current efficiency (stretch) | 99.7 % | 99.45 % | 5 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 45.9 deg | 16 of 18 |
-| Peak bias-loop gain (own row) | -0.915 dB | -3.85 dB | 27 of 30 |
+| Current efficiency (stretch) | 99.7 % | 99.45 % | 6 of 6 |
+| Mid-load main-loop margin (own row) | 45 deg | 45.9 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
+| Peak bias-loop gain (own row) | -0.915 dB | -3.98 dB (slow, 20 mA, 1.8 V range) | 30 of 30 |
 
-The runs without a value are operating points of the 1.8 V range that still
-do not converge at the typical corner (100 uA) and the fast corner. The
-operating points start from the ideal string ratios (`benches/start.inc`)
-with a 1 pS shunt on every node, as set out in the design failure notes
-(`doc/failures.rst`, 1.11). The start-up miss is a leak of the comparator's
-sampling switch while VDDL is absent.
+Every run of every bench now has an operating point; the operating points
+start from nodesets on every node that is not a device's own
+(`benches/start.inc`), as set out in the design failure notes (1.11 and
+1.18). The start-up miss is an overshoot after the selector of the string
+comes up late at the slow corner (design failure notes, 1.20); it is listed
+in `signoff/pending` with the efficiency stretch row.
 
 The `sense` bench (`make sense`, typical corner, schematic, same day) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
