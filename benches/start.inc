@@ -746,7 +746,6 @@
 .nodeset v(xdut.xfb.tree18_3[0])={vnom*237/666}
 .nodeset v(xdut.xfb.tree18_3[1])={vnom*221/666}
 .nodeset v(xdut.xfb.tree18_4)={vnom*221/666}
-.nodeset v(xdut.xbuf.vrefi)=0.6
 .nodeset v(xdut.vg)={vdd - 0.8}
 .nodeset v(xdut.vr)={vdd - 0.8}
 .nodeset v(xdut.tail)=1.3

@@ -49,7 +49,7 @@ def nodesets(prefix, name):
     # Analog nodes at their levels for a load of a few mA, between the
     # extremes of 10 uA and 20 mA, so that the first Newton step keeps the
     # pass device's gate, and so its current, in range.
-    sets += [(f"v({prefix}xbuf.vrefi)", 0.6), (f"v({prefix}vg)", "{vdd - 0.8}"), (f"v({prefix}vr)", "{vdd - 0.8}"),
+    sets += [(f"v({prefix}vg)", "{vdd - 0.8}"), (f"v({prefix}vr)", "{vdd - 0.8}"),
              (f"v({prefix}tail)", 1.3), (f"v({prefix}isense)", 0.82),
              (f"v({prefix}xbuf.a)", 0.6), (f"v({prefix}xbuf.b)", 0.63),
              (f"v({prefix}xbuf.pu)", "{vdd - 1.0}"), (f"v({prefix}xbuf.yg)", "{vdd - 0.21}"),

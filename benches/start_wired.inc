@@ -746,7 +746,6 @@
 .nodeset v(xfb.tree18_3[0])={vnom*237/666}
 .nodeset v(xfb.tree18_3[1])={vnom*221/666}
 .nodeset v(xfb.tree18_4)={vnom*221/666}
-.nodeset v(xbuf.vrefi)=0.6
 .nodeset v(vg)={vdd - 0.8}
 .nodeset v(vr)={vdd - 0.8}
 .nodeset v(tail)=1.3

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT         = Path(__file__).resolve().parents[1]
@@ -316,6 +317,46 @@ def motions(rows):
 
 
 # ----------------------------------------------------------------------------
+# ngspice run, restarted when the Icarus hand-over deadlocks
+# ----------------------------------------------------------------------------
+
+# The ivlng shim of ngspice 45 can lose a wake-up between its two threads,
+# after which both wait for ever with no CPU time spent. The sample is then
+# run again from the start: the deck and its seed are the same, so the
+# figures are those that the first run would have given.
+ATTEMPTS    = 6
+STALL_POLLS = 12
+POLL_S      = 5
+
+
+def cpu_ticks(pid):
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return int(fields[11]) + int(fields[12])
+
+
+def simulate(folder):
+    """Return (exit code, output), or (None, output) when ngspice stalled."""
+    with open(folder / "ngspice.out", "w+") as out:
+        run = subprocess.Popen(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        last, idle = -1, 0
+        while run.poll() is None:
+            time.sleep(POLL_S)
+            try:
+                ticks = cpu_ticks(run.pid)
+            except (OSError, IndexError, ValueError):
+                continue
+            idle = idle + 1 if ticks == last else 0
+            last = ticks
+            if idle >= STALL_POLLS:
+                run.kill()
+                run.wait()
+                out.seek(0)
+                return None, out.read()
+        out.seek(0)
+        return run.returncode, out.read()
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -328,11 +369,17 @@ def main():
     (folder / "trim.sp").write_text(deck(header, netlist, temp, vin, vddl))
     for stale in ("search.txt",):
         (folder / stale).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    for attempt in range(1, ATTEMPTS + 1):
+        returncode, text = simulate(folder)
+        if returncode is not None:
+            break
+        print(f"trim: ngspice stalled in the Icarus hand-over, attempt {attempt} of {ATTEMPTS}",
+              file=sys.stderr)
+    else:
+        raise TrimError(f"ngspice stalled in the Icarus hand-over in all {ATTEMPTS} attempts")
     (folder / "trim.log").write_text(text)
-    if done.returncode != 0:
-        raise TrimError(f"ngspice exited with {done.returncode}; see trim.log")
+    if returncode != 0:
+        raise TrimError(f"ngspice exited with {returncode}; see trim.log")
     check_log(text)
 
     pins = echoed(text, "pins")

@@ -288,16 +288,48 @@ the slam, whose cause is the loop's slew after a large step, with about
 30 mA through the pass device when the selector arrives and a slow pull-up
 of VG at light load.
 
-Fix: a soft start of the reference inside ``ecm_buffer``. VREF reaches the
+(4) A soft start of the reference inside ``ecm_buffer``: VREF reached the
 input pair through 3 MOhm (rhigh, 0.5 um by 1020 um) with 5 pF (cmim) to
-ground, about 15 us. When the selector conducts late, the output now
-follows the filtered reference up instead of being pulled at full drive.
-Tried first: 5 MOhm with 2 pF (10 us), which still overshot to 1.209 V; and
-5 MOhm with 3 pF, which settled in 107 us but cut the typical PSRR at
-1 MHz to 38.7 dB. With 3 MOhm and 5 pF all 24 start-up runs are met,
-the worst at 246.75 us (slow, 20 mA, 1.8 V range, VDDL late) and the slow
-10 uA VDDL-late case at 104 us; the typical PSRR fell from 48.6 dB to
-44.7 dB at 1 MHz, against the 30 dB limit (``signoff sim`` startup and
-psrr at the corners named, schematic, 2026-12-24). The filter carries only the gate
-leakage of the input pair, so its DC drop is far below the 3.6 mV trim
-step.
+ground. All 24 start-up runs were then met, the worst at 246.75 us (slow,
+20 mA, 1.8 V range, VDDL late), but only because the filtered reference was
+still rising when the selector came up (0.49 V at 45 us at the slow corner,
+where the rhigh is high), and the main loop lost up to 33 degrees (1.21). It
+was withdrawn.
+
+Status: open. The slow, 10 uA, VDDL-late start-up run is listed in the
+pending list with its figure. A cure needs either a selector that conducts
+without the local rail or a soft start whose node stays stiff at the loop's
+crossover, such as a slew-limited reference follower.
+
+1.21 Soft-start node coupled the tail into the reference input
+--------------------------------------------------------------
+
+With the soft start of 1.20 in place, the full sign-off run (schematic,
+2026-12-25) gave a main-loop margin of 40.9 degrees at fast, 20 mA, 1.2 V
+range, and 13.3 degrees on the project's mid-load row at fast, 1 mA, where
+the next run without it gives 45.9. The stab deck at typ, 1 mA, 1.2 V
+range, 20 mOhm, rerun by hand, gave 30.5 degrees with the filter and 52.0
+degrees with the 3 MOhm replaced by 1 kOhm. The tail swings with the bias
+loop, and the input device's gate capacitance couples it into the filtered
+node, as it did into FB in 1.3. An ideal 20 pF, 50 pF and 1 nF at the filtered node
+gave 46.8, 49.6 and 51.4 degrees, so no capacitor that fits the block makes
+the node stiff enough. The soft start was removed and the reference input
+is again driven directly from VREF.
+
+1.22 Trim sample stalled in the co-simulator
+--------------------------------------------
+
+In the full sign-off run of 2026-12-25, typical sample 5 finished its search
+at 420 us and then stopped using CPU time. A backtrace of the stalled
+ngspice showed both threads of the Icarus shim waiting on their condition
+variables, one in ``cr_yield_to_sim`` and one in ``run_vvp``: a wake-up was
+lost in the hand-over, and the run would have waited until the 45-minute
+limit. Four reruns of one sample's deck on an idle machine never stalled
+and gave the same trimmed output, 1.19634 V, to the last digit. The trim
+bench now watches the CPU time of its ngspice and, after a minute without
+any, ends the run and starts the same deck again, at most six times. The
+deck and its seed are unchanged, so a rerun gives the figures of an
+undisturbed run. Every restart is printed in the sample's command log, and
+a sample that stalls six times fails. In the next full run, with eight
+samples sharing the cores, 8 of the 24 samples stalled once and each gave
+its figures on the second run.

@@ -32,7 +32,7 @@ T {fixed tail Ib = 0.8 uA (3.2:1), sets the light-load tail} -440 -140 0 0 0.2 0
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=M1 l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 520 -600 0 1 {name=l10 lab=TAIL}
-C {lab_pin.sym} 480 -600 0 0 {name=l11 lab=VREFI}
+C {lab_pin.sym} 480 -600 0 0 {name=l11 lab=VREF}
 C {lab_pin.sym} 520 -570 0 1 {name=l12 lab=A}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=M2 l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l13 lab=TAIL}
@@ -141,15 +141,3 @@ C {lab_pin.sym} 1100 280 0 1 {name=l80 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=CWF model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1400 220 0 1 {name=l81 lab=FB}
 C {lab_pin.sym} 1400 280 0 1 {name=l82 lab=GND}
-T {Reference soft start} -400 60 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} -300 200 0 0 {name=RSS w=0.5u l=1020u model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 170 0 1 {name=l83 lab=VREF}
-C {lab_pin.sym} -300 230 0 1 {name=l84 lab=VREFI}
-C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=CSS model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} -100 170 0 1 {name=l85 lab=VREFI}
-C {lab_pin.sym} -100 230 0 1 {name=l86 lab=GND}
-T {3 MOhm (2040 squares, drawn as a serpentine) and 5 pF: about 15 us.
-At power-up the output follows the reference up instead of slamming
-to it when the selector of fb_ladder conducts late. Only gate leakage
-flows, so the settled reference is not moved. The input gate couples
-the tail into VREFI; 5 pF rather than 3 pF keeps 6 dB more PSRR.} -440 260 0 0 0.2 0.2 {}

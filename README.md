@@ -39,11 +39,12 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/belay_rail.toml BENCH` run on
-2026-12-24 for every bench at the corners of its rows, with the configuration
-and circuit of this commit. They are simulated on the schematic with estimated
-wire loads. Nothing is drawn or extracted yet. Every miss and every run without
-a value is listed in `signoff/pending`, which CI prints.
+The figures below come from the full `signoff run signoff/belay_rail.toml`
+of 2026-12-25 on the circuit and configuration of this commit (its spec
+table, `build/signoff/belay_rail/spec/table.md`). They are simulated on the
+schematic with estimated wire loads. Nothing is drawn or extracted yet. The
+run ends SIGNOFF OPEN: every miss is listed in `signoff/pending`, which CI
+prints.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
@@ -52,25 +53,30 @@ a value is listed in `signoff/pending`, which CI prints.
 | Undershoot, 10 uA to 20 mA | 60 mV | 39.7 mV (fast, 1.8 V range) | 6 of 6 |
 | Main-loop phase margin | 45 deg | 51.5 deg (typ, 10 uA, 1.2 V range) | 24 of 24 |
 | Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 24 of 24 |
-| Start-up | 500 us | 600 us (slow, 10 uA, VDDL late: not settled) | 24 of 24 |
+| Start-up | 500 us | 600 us (slow, 10 uA, 1.2 V range, VDDL late: not settled) | 24 of 24 |
 | Quiescent current, typical | 5 uA | 3.80 uA (1.8 V range) | 2 of 2 |
 | Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.778 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 48.6 dB | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | TRIM_ERR | 24 of 24 |
-| Untrimmed error (reported) | none | TRIM_UNT | 24 of 24 |
-| Line regulation (stretch) | 5 mV/V | 0.98 mV/V | 3 of 3 |
-| Current efficiency (stretch) | 99.7 % | 99.45 % | 6 of 6 |
+| PSRR at 1 MHz | 30 dB | 48.6 dB (slow, 20 mOhm) | 6 of 6 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | 11.35 mV (fast, sample 7) | 24 of 24 |
+| Untrimmed error (reported) | none | 7.91 mV | 24 of 24 |
+| Line regulation (stretch) | 5 mV/V | 0.98 mV/V (fast) | 3 of 3 |
+| Current efficiency (stretch) | 99.7 % | 99.45 % (slow, 1.8 V range) | 6 of 6 |
 | Mid-load main-loop margin (own row) | 45 deg | 45.9 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
+| Mid-load bias-loop margin (own row) | 45 deg | 180 deg (no crossing) | 18 of 18 |
 | Peak bias-loop gain (own row) | -0.915 dB | -3.98 dB (slow, 20 mA, 1.8 V range) | 30 of 30 |
 
-Every run of every bench now has an operating point; the operating points
+Every run of every bench has an operating point. The operating points
 start from nodesets on every node that is not a device's own
-(`benches/start.inc`), as set out in the design failure notes (1.11 and
-1.18). The start-up miss is an overshoot after the selector of the string
-comes up late at the slow corner (design failure notes, 1.20); it is listed
-in `signoff/pending` with the efficiency stretch row.
+(`benches/start.inc`, design failure notes 1.11 and 1.18). The start-up
+miss is an overshoot after the selector of the string comes up late at the
+slow corner (design failure notes 1.20). A soft start of the reference cured
+it but cost the main loop up to 33 degrees of margin and was withdrawn
+(1.21). It is listed in `signoff/pending` with the efficiency stretch row.
+The trim bench restarts a sample whose ngspice stalls in the Icarus
+hand-over (1.22). In this run 8 of the 24 samples stalled once and gave
+their figures on the second run.
 
-The `sense` bench (`make sense`, typical corner, schematic, same day) measures
+The `sense` bench (`make sense`, typical corner, schematic, 2026-12-25) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
 It gives the replica current I55 x M / Io and the tail boost Iv / I55 shown
 below.
