@@ -1,4 +1,5 @@
 * sense.sp    replica current and tail boost over the load range
+.include spice/belay_rail.spice
 .include benches/sources.inc
 .param iload=10u
 
@@ -13,6 +14,7 @@ xpass  vin vout vg vr isense                           pass_array
 xfb    vin vddl 0 vout fb fbn sel18
 +      trim4 trim3 trim2 trim1 trim0                   fb_ladder
 xcmp   vddl 0 fbn target sample cmp_clk cmp_out        trim_comparator
+xroute vin 0 fb vg vr tail isense                      belay_routes
 vi55   isense   isense_abl  0
 vitv   tail_abl tail        0
 

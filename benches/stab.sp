@@ -1,4 +1,5 @@
 * stab.sp    both loop gains, each probed with the other loop closed
+.include spice/belay_rail.spice
 .include benches/sources.inc
 .param iload=20m
 
@@ -14,6 +15,7 @@ xpass  vin vout vg vr isense                           pass_array
 xfb    vin vddl 0 vout fb fbn sel18
 +      trim4 trim3 trim2 trim1 trim0                   fb_ladder
 xcmp   vddl 0 fbn target sample cmp_clk cmp_out        trim_comparator
+xroute vin 0 fb_brk vg vr tail isense_brk              belay_routes
 
 * Operating-point start
 .include benches/start_wired.inc

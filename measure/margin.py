@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# margin.py    loop return ratio and phase margin from Tian probes
+# margin.py    loop return ratio, phase and gain margin from Tian probes
 # ----------------------------------------------------------------------------
 
 import cmath
@@ -12,7 +12,7 @@ COLUMNS   = 9
 MIN_ROWS  = 2
 FLOOR_DB  = -6000.0
 
-Margin = namedtuple("Margin", "pm_deg fc_hz peak_db")
+Margin = namedtuple("Margin", "pm_deg fc_hz peak_db gm_db fg_hz")
 
 
 class LoopDataError(ValueError):
@@ -138,6 +138,37 @@ def unwrap_deg(phases):
     return unwrapped
 
 
+def gain_margin(frequencies, loop):
+    """Smallest gain margin over the points where T is real and negative.
+
+    T crosses the negative real axis where its imaginary part changes sign
+    with a negative real part, found by linear interpolation in log f. A
+    loop whose first point has a negative real part starts on that axis,
+    since T is real at DC, so that point counts too. Returns (gm_db, fg_hz).
+    With no such point in the sweep, fg_hz is 0 and gm_db is -|T| in dB at
+    the top of the sweep, a bound and not a margin.
+    """
+    crossings = []
+    if loop[0].real < 0.0:
+        crossings.append((-gain_db(loop[0]), frequencies[0]))
+    for k in range(len(loop) - 1):
+        below, above = loop[k].imag, loop[k + 1].imag
+        if below == 0.0 or (below > 0.0) == (above > 0.0):
+            continue
+        fraction = below / (below - above)
+        real = loop[k].real + fraction * (loop[k + 1].real - loop[k].real)
+        if real >= 0.0:
+            continue
+        gain = gain_db(loop[k]) + fraction * (gain_db(loop[k + 1]) - gain_db(loop[k]))
+        log_f = math.log(frequencies[k]) + fraction * (
+            math.log(frequencies[k + 1]) - math.log(frequencies[k]))
+        crossings.append((-gain, math.exp(log_f)))
+
+    if not crossings:
+        return -gain_db(loop[-1]), 0.0
+    return min(crossings, key=lambda crossing: crossing[0])
+
+
 def phase_margin(frequencies, loop, feedback="negative"):
     if feedback not in ("negative", "positive"):
         raise LoopDataError(f"feedback is negative or positive, not {feedback!r}")
@@ -161,8 +192,9 @@ def phase_margin(frequencies, loop, feedback="negative"):
 
     # A positive-feedback loop above 0 dB at the bottom of the sweep latches
     peak = max(gains)
+    gm_db, fg_hz = gain_margin(frequencies, loop)
     if feedback == "positive" and above[0] and loop[0].real < 0.0:
-        return Margin(0.0, frequencies[0], peak)
+        return Margin(0.0, frequencies[0], peak, gm_db, fg_hz)
 
     # Crossings, log-log interpolated
     crossings = []
@@ -180,10 +212,10 @@ def phase_margin(frequencies, loop, feedback="negative"):
         crossings.append((margin, math.exp(log_f)))
 
     if not crossings:
-        return Margin(180.0, 0.0, peak)
+        return Margin(180.0, 0.0, peak, gm_db, fg_hz)
 
     pm_deg, fc_hz = min(crossings, key=lambda crossing: crossing[0])
-    return Margin(pm_deg, fc_hz, peak)
+    return Margin(pm_deg, fc_hz, peak, gm_db, fg_hz)
 
 
 def measure_file(path, feedback="negative"):
@@ -210,6 +242,8 @@ def main(argv):
     print(f"pm_deg = {result.pm_deg:.6g}")
     print(f"fc_hz = {result.fc_hz:.6g}")
     print(f"peak_db = {result.peak_db:.6g}")
+    print(f"gm_db = {result.gm_db:.6g}")
+    print(f"fg_hz = {result.fg_hz:.6g}")
     return 0
 
 

@@ -22,6 +22,10 @@ def figures(signoff_dir):
         ("fc_bias_hz",   bias.fc_hz),
         ("peak_bias_db", bias.peak_db),
         ("peak_main_db", main.peak_db),
+        ("gm_main_db",   main.gm_db),
+        ("fg_main_hz",   main.fg_hz),
+        ("gm_bias_db",   bias.gm_db),
+        ("fg_bias_hz",   bias.fg_hz),
     ]
 
 

@@ -15,4 +15,21 @@ xfb    VIN VDDL GND VOUT FB FBN SEL18
 +      TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]          fb_ladder
 xcmp   VDDL GND FBN TARGET SAMPLE CMP_CLK CMP_OUT       trim_comparator
 
+* Routes between the blocks
+xroute VIN GND FB VG VR TAIL ISENSE                     belay_routes
+
 .ends belay_rail
+
+* ----------------------------------------------------------------------------
+* Route loads between blocks
+* ----------------------------------------------------------------------------
+
+* Estimates until the top level is drawn. They stay here, not in a leaf, so
+* that drawing a leaf removes only its own wiring.
+.subckt belay_routes VIN GND FB VG VR TAIL ISENSE
+cvg    VG       VIN      100f
+cvr    VR       GND      20f
+ctail  TAIL     GND      40f
+cfb    FB       GND      20f
+csense ISENSE   GND      30f
+.ends belay_routes

@@ -236,6 +236,97 @@ def test_sweep_ending_above_0db_fails():
 
 
 # ----------------------------------------------------------------------------
+# Gain margin
+# ----------------------------------------------------------------------------
+
+GM_TOL_DB = 0.01
+
+
+def three_pole(gain, pole):
+    return lambda f: gain / (1 + 1j * f / pole) ** 3
+
+
+def conditional(f):
+    """Three poles at 1 kHz, two zeros at 10 kHz and two poles at 1 MHz.
+
+    The phase passes -180 deg three times, falling, rising as the zeros
+    act and falling again past 1 MHz, with the smallest margin first.
+    """
+    s = 1j * f
+    return 2e3 * (1 + s / 1e4) ** 2 / ((1 + s / 1e3) ** 3 * (1 + s / 1e6) ** 2)
+
+
+def mirror(loop, centre):
+    return lambda f: loop(centre * centre / f).conjugate()
+
+
+def phase_crossovers(loop, frequencies):
+    """Gain margins where Im T changes sign over Re T < 0, by bisection."""
+    found = []
+    for low, high in zip(frequencies, frequencies[1:]):
+        if (loop(low).imag > 0.0) == (loop(high).imag > 0.0):
+            continue
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if (loop(middle).imag > 0.0) == (loop(low).imag > 0.0):
+                low = middle
+            else:
+                high = middle
+        if loop(low).real < 0.0:
+            found.append((-20.0 * math.log10(abs(loop(low))), low))
+    return found
+
+
+def test_three_pole_gain_margin():
+    # 4 / (1 + s/p)^3 is at -180 deg at sqrt(3) p, where |T| = 4/8
+    frequencies = log_sweep(1.0, 1e9, 100)
+    result = measure(three_pole(4.0, 1e3), frequencies)
+    assert result.gm_db == pytest.approx(6.0206, abs=GM_TOL_DB)
+    assert result.fg_hz == pytest.approx(math.sqrt(3.0) * 1e3, rel=1e-3)
+
+
+def test_doubled_gain_halves_the_margin():
+    frequencies = log_sweep(1.0, 1e9, 100)
+    result = measure(three_pole(8.0, 1e3), frequencies)
+    assert result.gm_db == pytest.approx(0.0, abs=GM_TOL_DB)
+
+
+def test_no_phase_crossover_gives_the_sweep_bound():
+    frequencies = log_sweep(1.0, 1e9, 50)
+    loop = two_pole(100.0, 1e3, 1e5)
+    result = measure(loop, frequencies)
+    assert result.fg_hz == 0.0
+    assert result.gm_db == pytest.approx(-20.0 * math.log10(abs(loop(1e9))), abs=1e-6)
+
+
+def test_positive_feedback_margin_at_dc():
+    # T(0) = -0.5 lies on the negative real axis, so the margin is 6 dB there
+    frequencies = log_sweep(1.0, 1e9, 50)
+    result = measure(resonance(-0.5, 1e5, 5.0), frequencies, "positive")
+    assert result.gm_db == pytest.approx(6.0206, abs=GM_TOL_DB)
+    assert result.fg_hz == 1.0
+
+
+def test_reversed_sign_gives_negative_gain_margin():
+    frequencies = log_sweep(1.0, 1e9, 50)
+    result = measure(lambda f: -4.0 / (1 + 1j * f / 1e3), frequencies, "positive")
+    assert result.gm_db == pytest.approx(-12.0412, abs=GM_TOL_DB)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_worst_phase_crossover_in_either_order(mirrored):
+    loop = mirror(conditional, 3e4) if mirrored else conditional
+    frequencies = log_sweep(1.0, 1e10, 200)
+    expected = phase_crossovers(loop, frequencies)
+    assert len(expected) == 3
+    worst = min(expected)
+    assert expected.index(worst) == (2 if mirrored else 0)
+    result = margin.gain_margin(frequencies, [loop(f) for f in frequencies])
+    assert result[0] == pytest.approx(worst[0], abs=GM_TOL_DB)
+    assert result[1] == pytest.approx(worst[1], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Tian combination
 # ----------------------------------------------------------------------------
 
@@ -380,7 +471,8 @@ def test_margin_command_refuses(tmp_path, kind):
 # ----------------------------------------------------------------------------
 
 FIGURE_NAMES = ["pm_main_deg", "fc_main_hz", "pm_bias_deg", "fc_bias_hz",
-                "peak_bias_db", "peak_main_db"]
+                "peak_bias_db", "peak_main_db", "gm_main_db", "fg_main_hz",
+                "gm_bias_db", "fg_bias_hz"]
 
 
 def write_bias_loop(path):
@@ -438,6 +530,12 @@ def test_stab_post_figures(tmp_path):
     assert figures["peak_bias_db"] == pytest.approx(8.003, abs=0.1)
     assert figures["peak_main_db"] == pytest.approx(
         20.0 * math.log10(1e3 / 1.1), abs=1e-3)
+    gm_main, fg_main = min(phase_crossovers(lambda f: ladder_loop(f)[3],
+                                            log_sweep(1.0, 1e10, 50)))
+    assert figures["gm_main_db"] == pytest.approx(gm_main, abs=0.05)
+    assert figures["fg_main_hz"] == pytest.approx(fg_main, rel=1e-2)
+    assert figures["gm_bias_db"] == pytest.approx(6.0206, abs=GM_TOL_DB)
+    assert figures["fg_bias_hz"] == 1.0
 
 
 def test_stab_post_without_signoff_dir():

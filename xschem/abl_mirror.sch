@@ -35,11 +35,3 @@ C {lab_pin.sym} 1020 -400 0 1 {name=l14 lab=VIN}
 C {lab_pin.sym} 980 -400 0 0 {name=l15 lab=PD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l16 lab=TAIL}
 T {5 fingers of 2 um, A = 2.5} 900 -340 0 0 0.2 0.2 {}
-T {Estimated wire loads} -100 -200 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -50 0 0 {name=CWS model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 -80 0 1 {name=l17 lab=ISENSE}
-C {lab_pin.sym} 0 -20 0 1 {name=l18 lab=GND}
-T {ISENSE run from the pass array} -60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -50 0 0 {name=CWT model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 -80 0 1 {name=l19 lab=TAIL}
-C {lab_pin.sym} 300 -20 0 1 {name=l20 lab=GND}

@@ -127,17 +127,3 @@ C {lab_pin.sym} 2000 -380 0 1 {name=l73 lab=VR}
 C {lab_pin.sym} 2000 -320 0 1 {name=l74 lab=GND}
 T {0.3 pF on VR rolls off the bias loop above a few MHz,
 where the delayed pull-up left it near 0 dB} 1900 -290 0 0 0.2 0.2 {}
-T {Estimated wire loads} 400 100 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 500 250 0 0 {name=CWG model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 500 220 0 1 {name=l75 lab=VG}
-C {lab_pin.sym} 500 280 0 1 {name=l76 lab=VIN}
-T {VG run to the pass array} 440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 250 0 0 {name=CWR model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 220 0 1 {name=l77 lab=VR}
-C {lab_pin.sym} 800 280 0 1 {name=l78 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1100 250 0 0 {name=CWT model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 220 0 1 {name=l79 lab=TAIL}
-C {lab_pin.sym} 1100 280 0 1 {name=l80 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=CWF model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 1 {name=l81 lab=FB}
-C {lab_pin.sym} 1400 280 0 1 {name=l82 lab=GND}
