@@ -10,7 +10,7 @@ NETLISTS    := $(LEAVES:%=build/xschem/%.spice)
 PYTHON      ?= python3
 SIM         := signoff sim $(CONFIG)
 
-.PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks layout model test clean
+.PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks layout model rules test clean
 
 all: netlist sar
 
@@ -70,6 +70,17 @@ layout:
 
 model:
 	@echo "make model: the real-number model is not built yet"; exit 1
+
+# LU.b and wide-metal spacing by the project's own scripts, top cell named as the file
+rules:
+	@status=0; python=$${PYTHON_EXE:-/opt/eda/bin/python3}; \
+	for gds in build/layout/ecm_buffer.gds build/layout/abl_mirror.gds; do \
+	    if [[ ! -f $$gds ]]; then echo "make rules: $$gds is missing"; status=1; continue; fi; \
+	    for rule in lu_b wide_metal; do \
+	        echo "$$rule $$gds"; \
+	        $$python rules/$$rule.py $$gds $$(basename $$gds .gds) || status=1; \
+	    done; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests
