@@ -9,6 +9,9 @@ LEAVES      := ecm_buffer abl_mirror pass_array fb_ladder trim_comparator
 NETLISTS    := $(LEAVES:%=build/xschem/%.spice)
 PYTHON      ?= python3
 SIM         := signoff sim $(CONFIG)
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE        := ecm_buffer abl_mirror
+PYTHON_EXE  ?= /opt/eda/bin/python3
 
 .PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks layout model test clean
 
@@ -65,8 +68,18 @@ sense: netlist
 blocks: netlist
 	$(SIM) blk_fb_ladder blk_trim_comparator --corner typ
 
-layout:
-	@echo "make layout: the drawn core is not built yet"; exit 1
+layout: netlist $(CORE:%=build/layout/%.gds) $(CORE:%=doc/img/%.png)
+	signoff run signoff/belay_core.toml --only drc,lvs,pex
+
+# Magic stops a script at an error and still exits 0, so only a fresh GDS counts
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no layout for $*; see build/layout/$*.log"; exit 1; }
+
+doc/img/%.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 model:
 	@echo "make model: the real-number model is not built yet"; exit 1

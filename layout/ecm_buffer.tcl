@@ -1,0 +1,328 @@
+# ----------------------------------------------------------------------------
+# ecm_buffer.tcl    error amplifier and gate buffer layout for Magic
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+# Finger width and length (um)
+set drive_w    10.0  ;# XMD, XMDR, XMU
+set drive_l    2.0
+set load_w     10.0  ;# XMNA, XMNB
+set beta_w     7.5   ;# XMXA, XMXB
+set quad_l     2.0
+set pair_w     10.0  ;# XM1, XM2
+set pair_l     1.5
+set limit_w    0.5   ;# XMLG, XMLR
+set bias_l     8.0   ;# XMLG, XMLR, XMB1, XMB0
+set clamp_w    4.5   ;# XMXG, XMXR
+set clamp_l    0.5
+set xmb1_w     8.0
+set xmb0_w     2.5
+set pu_w       4.0   ;# XMPU, XMPG, XMPR
+set pu_l       2.0
+set cap_w      14.0  ;# XCVR
+set cap_l      14.0
+
+# Finger maps, left to right, as gate nets (X for a dummy) and strip nets.
+# Net A is the drain of XM1, XMNA and XMXA, net B that of XM2, XMNB and XMXB.
+set drive_gates   {B B B B B B B B A A A A}
+set drive_strips  {GND VG GND VG GND VR GND VR GND PU GND PU GND}
+set load_gates    {X A B B A X}
+set load_strips   {A A GND B GND A A}
+set beta_gates    {X A B B A X}
+set beta_strips   {B B GND A GND B B}
+set low_gates     {X FB VREF VREF FB X}
+set low_strips    {B B TAIL A TAIL B B}
+set high_gates    {X VREF FB FB VREF X}
+set high_strips   {A A TAIL B TAIL A A}
+set xmxg_gates    {VG VG}
+set xmxg_strips   {VG YG VG}
+set xmxr_gates    {VR VR}
+set xmxr_strips   {VR YR VR}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# M1 trunks in the left channel
+set trunk_x {
+    GND 0.3  VIN 0.9  IBIAS 1.5  VREF 2.1  FB 2.7  TAIL 3.3
+    A   3.9  B   4.5  VG    5.1  VR   5.7  PU 6.3
+}
+
+set well_left  7.8   ;# both wells
+set nmos_left  8.1   ;# first NMOS diffusion edge
+set pmos_left  8.7   ;# first PMOS diffusion edge
+set gap        0.6   ;# diffusion gap between cells in a row
+set well_gap   2.0   ;# TAIL well to VIN well
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc microns {args} { lmap v $args {format %.3fum $v} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[microns $x1 $y1 $x2 $y2]
+    paint $layer
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent {*}[microns $x $y]
+}
+
+# The generator centres the poly rather than the diffusion when the bottom
+# gate contact is left out, so the cell is moved up by 0.095 um to centre
+# the diffusion on yc.
+proc device {type w l nf x yc} {
+    place [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf guard 0 \
+        conn_gates 0 doports 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0] \
+        $x [expr {$yc + 0.095}]
+}
+
+proc span {l nf} { expr {$nf * ($l + 0.38) + 0.3} }
+
+proc lineup {x gap spans} {
+    lmap s $spans {
+        set centre [expr {$x + $s / 2.0}]
+        set x [expr {$x + $s + $gap}]
+        set centre
+    }
+}
+
+proc tracks {base offsets} {
+    dict map {net dy} $offsets { expr {$base + $dy} }
+}
+
+proc via {x y} {
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+# Every M2 track runs from its net's trunk across the whole cell, so a track
+# height claimed by a second net is refused before it can short the two.
+proc claim {net x y} {
+    global hooks owners
+    set key [format %.3f $y]
+    if {[dict exists $owners $key] && [dict get $owners $key] ne $net} {
+        error "the track at y = $key belongs to [dict get $owners $key], not $net"
+    }
+    dict set owners $key $net
+    dict lappend hooks $net [list $x $y]
+}
+
+proc hook {net x y} {
+    via $x $y
+    claim $net $x $y
+}
+
+# Fingers with shared diffusion
+#
+# A dummy (gate X) is strapped on M1 to its outer strip. The finger map puts
+# both its strips on one net, so all its terminals share that net and LVS
+# drops it. Strips reach a track below their end through an M1 extension, gates
+# reach a track above their contact through an M1 stub.
+proc fingers {type w l x yc gates strips} {
+    global strip_tracks gate_tracks
+    set nf     [llength $gates]
+    set pitch  [expr {$l + 0.38}]
+    set top    [expr {$yc + $w / 2.0}]
+    set bottom [expr {$yc - $w / 2.0 + 0.07}]
+    device $type $w $l $nf $x $yc
+
+    set j 0
+    foreach net $strips {
+        set sx [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        set y  [dict get $strip_tracks $net]
+        if {$y + 0.15 > $top - 0.07} { error "no room on the strips for the $net track" }
+        if {$y - 0.15 < $bottom} {
+            rect m1 [expr {$sx - 0.13}] [expr {$y - 0.15}] [expr {$sx + 0.13}] [expr {$bottom + 0.1}]
+        }
+        hook $net $sx $y
+        incr j
+    }
+
+    set k 0
+    foreach net $gates {
+        set gx [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+        if {$net eq "X"} {
+            set side  [expr {$k == 0 ? -1 : 1}]
+            set sx    [expr {$gx + $side * $pitch / 2.0}]
+            set inner [expr {$gx + $side * ($l / 2.0 - 0.3)}]
+            rect m1 [expr {min($sx - 0.13, $inner)}] [expr {$top - 0.4}] \
+                    [expr {max($sx + 0.13, $inner)}] [expr {$top + 0.3}]
+        } else {
+            set y [dict get $gate_tracks $net]
+            if {$y < $top + 0.29} { error "the $net gate track lies below the contacts" }
+            rect m1 [expr {$gx - 0.13}] [expr {$top + 0.14}] [expr {$gx + 0.13}] [expr {$y + 0.15}]
+            hook $net $gx $y
+        }
+        incr k
+    }
+}
+
+proc ptap {x1 x2 y1 y2} {
+    box values {*}[microns $x1 $y1 $x2 $y2]
+    sg13g2::hvsubconn_draw
+    foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
+        hook GND $x [expr {($y1 + $y2) / 2.0}]
+    }
+}
+
+# The kit has no generator for a lone well tie, so it is painted the way the
+# kit's guard ring paints one
+proc ntap {net x1 x2 y1 y2} {
+    rect hvnsc $x1 $y1 $x2 $y2
+    rect hvnsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m1    [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
+        hook $net $x [expr {($y1 + $y2) / 2.0}]
+    }
+}
+
+# Tracks and trunks
+#
+# A net with no trunk is joined by its tracks alone, which then span only
+# its own hooks.
+proc route {} {
+    global hooks trunk_x
+    dict for {net points} $hooks {
+        set ys [lsort -real -unique [lmap p $points {lindex $p 1}]]
+        set trunk [expr {[dict exists $trunk_x $net] ? [dict get $trunk_x $net] : ""}]
+        foreach y $ys {
+            set xs [lmap p $points { if {[lindex $p 1] != $y} continue; lindex $p 0 }]
+            if {$trunk ne ""} { lappend xs $trunk }
+            set left  [tcl::mathfunc::min {*}$xs]
+            set right [tcl::mathfunc::max {*}$xs]
+            rect m2 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+            if {$trunk ne ""} { via $trunk $y }
+        }
+        if {$trunk ne ""} {
+            rect m1 [expr {$trunk - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
+                    [expr {$trunk + 0.15}] [expr {[lindex $ys end] + 0.15}]
+        }
+    }
+}
+
+proc ports {nets} {
+    global hooks trunk_x
+    foreach net $nets {
+        set x [expr {[dict get $trunk_x $net] + 0.45}]
+        set y [lindex [dict get $hooks $net] 0 1]
+        box values {*}[microns $x $y $x $y]
+        label $net c m2
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+set hooks  [dict create]
+set owners [dict create]
+cellname create ecm_buffer
+load ecm_buffer
+
+# Columns
+set drive_span [span $drive_l [llength $drive_gates]]
+set drive_x    [expr {$nmos_left + $drive_span / 2.0}]
+set quad_spans [list [span $quad_l [llength $load_gates]] [span $quad_l [llength $beta_gates]]]
+lassign [lineup $nmos_left $gap $quad_spans] load_x beta_x
+set nmos_right [expr {max($drive_x + $drive_span / 2.0, $beta_x + [lindex $quad_spans 1] / 2.0)}]
+
+set pair_span  [span $pair_l [llength $low_gates]]
+set pair_x     [expr {$pmos_left + $pair_span / 2.0}]
+set tail_right [expr {$pair_x + $pair_span / 2.0 + 0.9}]
+
+set clamp_spans [list [span $bias_l 1] [span $bias_l 1] \
+    [span $clamp_l [llength $xmxg_gates]] [span $clamp_l [llength $xmxr_gates]]]
+lassign [lineup $pmos_left $gap $clamp_spans] xmlg_x xmlr_x xmxg_x xmxr_x
+set bias_spans [list [span $bias_l 1] [span $bias_l 1] [span $pu_l 1] [span $pu_l 1] [span $pu_l 1]]
+set bias_x     [lineup $pmos_left $gap $bias_spans]
+set vin_right  [expr {[lindex $bias_x end] + [lindex $bias_spans end] / 2.0 + 0.9}]
+
+# Substrate tie and drivers XMD, XMDR, XMU
+set y 0.3
+ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
+set drive_y      [expr {$y + 0.9 + $drive_w / 2.0}]
+set strip_tracks [tracks $drive_y {VG -1.2 GND 0 VR 1.2 PU 2.4}]
+set gate_tracks  [tracks [expr {$drive_y + $drive_w / 2.0 + 0.29}] {B 0 A 0.6}]
+fingers sg13_hv_nmos $drive_w $drive_l $drive_x $drive_y $drive_gates $drive_strips
+
+# Substrate tie and load quad
+#
+# The quad keeps its gates 0.4 um clear of the tie's pSD (pSD.j1).
+set y [expr {$drive_y + $drive_w / 2.0 + 1.35}]
+ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
+set half   [expr {max($load_w, $beta_w) / 2.0}]
+set quad_y [expr {$y + 1.25 + $half}]
+set strip_tracks [tracks $quad_y {A -0.6 GND 0 B 0.6}]
+set gate_tracks  [tracks [expr {$quad_y + $half + 0.29}] {A 0 B 0.6}]
+fingers sg13_hv_nmos $load_w $quad_l $load_x $quad_y $load_gates $load_strips
+fingers sg13_hv_nmos $beta_w $quad_l $beta_x $quad_y $beta_gates $beta_strips
+
+# Input pair in the TAIL well, ABBA over BAAB
+set tail_bottom [expr {$quad_y + $half + 1.7}]
+set low_y  [expr {$tail_bottom + 0.9 + $pair_w / 2.0}]
+set y      [expr {$low_y + $pair_w / 2.0 + 1.35}]
+set high_y [expr {$y + 1.65 + $pair_w / 2.0}]
+foreach yc [list $low_y $high_y] row {low high} {
+    set strip_tracks [tracks $yc {A -0.6 TAIL 0 B 0.6}]
+    set gate_tracks  [tracks [expr {$yc + $pair_w / 2.0 + 0.29}] {VREF 0 FB 0.6}]
+    fingers sg13_hv_pmos $pair_w $pair_l $pair_x $yc [set ${row}_gates] [set ${row}_strips]
+}
+ntap TAIL [expr {$pmos_left + 0.3}] [expr {$tail_right - 1.2}] $y [expr {$y + 0.86}]
+set tail_top [expr {$high_y + $pair_w / 2.0 + 1.2}]
+rect nwell $well_left $tail_bottom $tail_right $tail_top
+
+# Replica clamps XMLG, XMXG and XMLR, XMXR
+set vin_bottom [expr {$tail_top + $well_gap}]
+set half    [expr {max($clamp_w, $limit_w) / 2.0}]
+set clamp_y [expr {$vin_bottom + 0.75 + $half}]
+set strip_tracks [tracks $clamp_y {YR -1.2 YG -0.6 VIN 0 VG 0.6 VR 1.2}]
+set gate_tracks  [tracks [expr {$clamp_y + $half + 0.29}] {VG 0 VR 0.6 IBIAS 1.2}]
+fingers sg13_hv_pmos $limit_w $bias_l  $xmlg_x $clamp_y {IBIAS} {VIN YG}
+fingers sg13_hv_pmos $limit_w $bias_l  $xmlr_x $clamp_y {IBIAS} {VIN YR}
+fingers sg13_hv_pmos $clamp_w $clamp_l $xmxg_x $clamp_y $xmxg_gates $xmxg_strips
+fingers sg13_hv_pmos $clamp_w $clamp_l $xmxr_x $clamp_y $xmxr_gates $xmxr_strips
+
+# Bias and PU mirrors, bottom aligned
+set bias_y [expr {$clamp_y + $half + 1.85}]
+set top    [expr {max($xmb1_w, $xmb0_w, $pu_w)}]
+set strip_tracks [tracks $bias_y {VIN 0.4 IBIAS 1.0 TAIL 1.6 PU 2.2 VG 2.8 VR 3.4}]
+set gate_tracks  [tracks [expr {$bias_y + $top + 0.29}] {IBIAS 0 PU 0.6}]
+foreach x $bias_x w [list $xmb1_w $xmb0_w $pu_w $pu_w $pu_w] l [list $bias_l $bias_l $pu_l $pu_l $pu_l] \
+        gate {IBIAS IBIAS PU PU PU} drain {TAIL IBIAS PU VG VR} {
+    fingers sg13_hv_pmos $w $l $x [expr {$bias_y + $w / 2.0}] [list $gate] [list VIN $drain]
+}
+set y [expr {$bias_y + $top + 1.3}]
+ntap VIN [expr {$pmos_left + 0.3}] [expr {$vin_right - 1.2}] $y [expr {$y + 0.86}]
+rect nwell $well_left $vin_bottom $vin_right [expr {$y + 1.6}]
+
+# Reservoir XCVR and its via stacks
+#
+# Both stacks stand below the bottom plate, because the VR stack carries a
+# Metal5 landing of its own that must keep clear of the GND plate.
+set plate [expr {$tail_bottom + 4.5}]
+place [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_l doports 0] \
+    [expr {$tail_right + 1.4 + $cap_w / 2.0}] [expr {$plate + 0.6 + $cap_l / 2.0}]
+set x [expr {$tail_right + 2.8}]
+set y [expr {$tail_bottom + 1.5}]
+place [magic::gencell_makecell sg13g2::via metalbot metal2 metaltop metal5 nxcuts 2 nycuts 2] $x $y
+rect metal5 [expr {$x - 0.73}] $y [expr {$x + 0.73}] [expr {$plate + 0.2}]
+claim GND $x $y
+set x [expr {$x + 3.0}]
+set y [expr {$y + 1.2}]
+place [magic::gencell_makecell sg13g2::via metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2] $x $y
+rect metal6 [expr {$x - 1.05}] $y [expr {$x + 1.05}] [expr {$plate + 1.0}]
+claim VR $x $y
+
+route
+ports {VIN GND IBIAS VREF FB TAIL VG VR}
+
+file mkdir build/layout
+gds write build/layout/ecm_buffer.gds
+quit -noprompt
