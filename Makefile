@@ -13,7 +13,7 @@ MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE        := ecm_buffer abl_mirror
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks layout model rules test clean
+.PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks gds layout model rules test clean
 
 all: netlist sar
 
@@ -68,7 +68,9 @@ sense: netlist
 blocks: netlist
 	$(SIM) blk_fb_ladder blk_trim_comparator --corner typ
 
-layout: netlist $(CORE:%=build/layout/%.gds) $(CORE:%=doc/img/%.png)
+gds: $(CORE:%=build/layout/%.gds)
+
+layout: netlist gds $(CORE:%=doc/img/%.png)
 	signoff run signoff/belay_core.toml --only drc,lvs,pex
 
 # Magic stops a script at an error and still exits 0, so only a fresh GDS counts

@@ -14,7 +14,7 @@ set beta_w     7.5   ;# XMXA, XMXB
 set quad_l     2.0
 set pair_w     10.0  ;# XM1, XM2
 set pair_l     1.5
-set limit_w    0.5   ;# XMLG, XMLR
+set limit_w    1.0   ;# XMLG, XMLR
 set bias_l     8.0   ;# XMLG, XMLR, XMB1, XMB0
 set clamp_w    4.5   ;# XMXG, XMXR
 set clamp_l    0.5

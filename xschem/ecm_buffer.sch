@@ -99,7 +99,7 @@ C {lab_pin.sym} 1980 -650 0 0 {name=l55 lab=PU}
 C {lab_pin.sym} 2020 -620 0 1 {name=l56 lab=VR}
 T {1:1:1 pull-up mirror into VG and VR,
 same drive on both nodes keeps VR on VG when slewing} 1300 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -650 0 0 {name=MLG l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -650 0 0 {name=MLG l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -680 0 1 {name=l57 lab=VIN}
 C {lab_pin.sym} 2320 -650 0 1 {name=l58 lab=VIN}
 C {lab_pin.sym} 2280 -650 0 0 {name=l59 lab=IBIAS}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 2320 -480 0 1 {name=l61 lab=YG}
 C {lab_pin.sym} 2320 -450 0 1 {name=l62 lab=VIN}
 C {lab_pin.sym} 2280 -450 0 0 {name=l63 lab=VG}
 C {lab_pin.sym} 2320 -420 0 1 {name=l64 lab=VG}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -650 0 0 {name=MLR l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -650 0 0 {name=MLR l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -680 0 1 {name=l65 lab=VIN}
 C {lab_pin.sym} 2620 -650 0 1 {name=l66 lab=VIN}
 C {lab_pin.sym} 2580 -650 0 0 {name=l67 lab=IBIAS}
@@ -119,9 +119,10 @@ C {lab_pin.sym} 2620 -480 0 1 {name=l69 lab=YR}
 C {lab_pin.sym} 2620 -450 0 1 {name=l70 lab=VIN}
 C {lab_pin.sym} 2580 -450 0 0 {name=l71 lab=VR}
 C {lab_pin.sym} 2620 -420 0 1 {name=l72 lab=VR}
-T {Shunt diodes of 5 x M50 hold VG and VR below 1.5 MOhm at 10 uA.
-The 50 nA limiters cut them out above about 100 uA, because
-a shunt current at VR adds to the bias-loop gain.} 2200 -380 0 0 0.2 0.2 {}
+T {Shunt diodes of 5 x M50 set the gate pole at 10 uA. The
+100 nA limiters (50 nA left 52 degrees at 10 uA) cut them out
+above about 200 uA, because a shunt current at VR adds to the
+bias-loop gain.} 2200 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -350 0 0 {name=CVR model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -380 0 1 {name=l73 lab=VR}
 C {lab_pin.sym} 2000 -320 0 1 {name=l74 lab=GND}
