@@ -191,19 +191,75 @@ read. The findings are listed in the following table.
      - fast, 1 mA, 1.2 V range, 20 mOhm: 45.9 degrees of main-loop margin on
        the schematic, too little to survive extraction.
      - medium
-     - Not made yet. The worst typical point is 51.5 degrees (10 uA, 1.2 V
-       range), against the 55 degrees of the design budget. The gain margin
-       of the loops is not printed yet.
-     - ``stab`` rows and the project's mid-load rows.
+     - A 4.5 pF feed-forward capacitor and 100 nA gate shunts raise the
+       worst schematic point to 49.4 degrees and typ, 10 uA to 61.6 degrees.
+       The 55-degree budget is not reached after the attempts of design
+       failure note 1.23. The gain margin of both loops is printed beside
+       the phase margin.
+     - ``stab`` rows and the project's mid-load rows, judged with the drawn
+       core extracted.
    * - RV-04
      - typ, 10 uA to 20 mA: the output falls 19 mV on the 1.2 V range
        (0.97 mV/mA) and 29 mV on the 1.8 V range.
      - medium
-     - Not made yet. More first-stage gain at heavy load is the planned fix.
-     - ``loadstep`` rows.
+     - Not reached. More first-stage gain costs the mid-load margin (design
+       failure note 1.24), so 0.97 mV/mA stands.
+     - ``loadstep`` rows and the ``sense`` bench.
    * - RV-05
      - typ, 1 mA, SEL18 from 1 to 0: the output takes 277 us to fall to the
        1.2 V range, since the pass device cannot sink.
      - low
      - None needed. The datasheet will state the range-change time.
      - The range-change run and the datasheet are not built yet.
+
+5. Review of the plan for the drawn core
+========================================
+
+The plan for the drawn core and its analog configuration was reviewed
+before the core was drawn. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-06
+     - ``signoff run signoff/belay_core.toml``: a listed cell with no layout
+       fails the core row for good.
+     - high
+     - The analog configuration lists only ecm_buffer and abl_mirror, and
+       the ``core`` deck carries the pass devices as a load subcircuit of
+       its own.
+     - ``core_offset`` judged on the extracted core in CI.
+   * - RV-07
+     - ``core_offset`` with samples and no corners runs at typ alone.
+     - high
+     - The locked row names the three corners.
+     - The row's 24 runs in CI.
+   * - RV-08
+     - An operating point can sit on the symmetric metastable point of the
+       latched beta pair, and a broken centroid cannot be seen in
+       simulation.
+     - medium
+     - The ``core`` deck starts with the output 100 mV low and reads the
+       offset at the end of a 300 us transient. The planted layout fault
+       (a finger too few in the 2.5:1 mirror) aims at LVS.
+     - ``core_offset``, LVS, and the fault ``mirror_finger``.
+   * - RV-09
+     - Drawing a leaf removed the wire loads that stood for routes between
+       blocks.
+     - medium
+     - The estimates on VG, VR, TAIL, FB and ISENSE are the subcircuit
+       ``belay_routes`` of the hand-written top level, which the
+       hand-wired benches and the ``core`` deck instantiate too.
+     - The undershoot and phase-margin rows on the extracted core.
+   * - RV-10
+     - Device probes in the ``sense`` bench break once a cell is extracted.
+     - low
+     - The replica and tail currents are read through 0 V sources on the
+       ISENSE and TAIL nets.
+     - The ``sense`` bench on the extracted core.

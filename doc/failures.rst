@@ -333,3 +333,81 @@ undisturbed run. Every restart is printed in the sample's command log, and
 a sample that stalls six times fails. In the next full run, with eight
 samples sharing the cores, 8 of the 24 samples stalled once and each gave
 its figures on the second run.
+
+1.23 Phase-margin budget of 55 degrees not reached on the schematic
+-------------------------------------------------------------------
+
+The plan's design budget asks for 55 degrees at every stab point before the
+core is drawn. The full sign-off run of 2026-12-25 (schematic) gave 45.9
+degrees at fast, 1 mA, 1.2 V range and 51.5 degrees at typ, 10 uA. The
+attempts below were stab decks of that run rerun by hand with one change
+each, at fast 1 mA, fast 5 mA, typ 10 uA (all 1.2 V range, 20 mOhm) and
+slow 20 mA on the 1.8 V range, with the load regulation from the ``sense``
+deck at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - fast 1 mA
+     - fast 5 mA
+     - typ 10 uA
+     - Load regulation
+   * - none
+     - 45.9 deg
+     - 52.6 deg
+     - 51.5 deg
+     - 0.97 mV/mA
+   * - (1) bias-loop mirror 2:1
+     - 51.8 deg
+     - 54.1 deg
+     - 51.9 deg
+     - 1.11 mV/mA
+   * - (1) bias-loop mirror 3:1
+     - 41.4 deg
+     - 51.5 deg
+     - 51.1 deg
+     - 0.86 mV/mA
+   * - (2) beta 0.85
+     - 32.8 deg
+     - 45.4 deg
+     - 39.0 deg
+     - 0.60 mV/mA
+   * - (3) feed-forward 4.5 pF
+     - 50.3 deg
+     - 53.7 deg
+     - 53.3 deg
+     - 0.97 mV/mA
+   * - (3) 4.5 pF, gate shunts at 100 nA
+     - 49.4 deg
+     - 53.2 deg
+     - 61.6 deg
+     - 0.97 mV/mA
+   * - (3) mirror 2:1, 6 pF
+     - 56.1 deg
+     - 52.0 deg
+     - 55.4 deg
+     - 1.11 mV/mA
+
+The mid-load margin is set by the gate pole, which the M50 diode sets in
+proportion to the load, against a crossover that the bias loop raises with
+the tail current. Only a weaker bias loop reaches 55 degrees at 1 mA, and it
+costs load regulation that the typical output-error row (1.27 % against
+1.5 %) cannot spare. The feed-forward capacitor of 4.5 pF and gate shunts
+of 100 nA were kept, which raise the worst point by 3.5 degrees and the
+light-load point by 10 degrees with the load regulation unchanged. The
+budget is missed by about 6 degrees at fast, 1 mA, on the schematic. The
+rows themselves (45 degrees) are met.
+
+1.24 Load regulation target of 0.3 mV/mA not reached
+----------------------------------------------------
+
+The target is 0.3 mV/mA on the 1.2 V range at typ; the ``sense`` deck of
+2026-12-25 (schematic) gives 0.97 mV/mA, 1.2041 V at 10 uA and 1.1847 V at
+20 mA. At heavy load the first stage must steer a fixed fraction of its
+tail, about a fifth, to the gate, and that takes an input offset of about
+10 mV at FB between 10 uA and 20 mA. The attempts of 1.23 show the trade: a beta of 0.85
+reaches 0.60 mV/mA and costs 13 degrees at fast, 1 mA and 12 degrees at
+typ, 10 uA; a 3:1 bias-loop mirror reaches 0.86 mV/mA and costs 4.5
+degrees. No change tried reached the target while keeping the margin rows,
+so the design keeps 0.97 mV/mA.
