@@ -13,7 +13,7 @@ MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE        := ecm_buffer abl_mirror
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks gds layout model rules test clean
+.PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks core gds layout model rules test clean
 
 all: netlist sar
 
@@ -46,27 +46,30 @@ cosim: sar
 # Simulation
 # ----------------------------------------------------------------------------
 
-typ: netlist
+typ: netlist gds
 	$(SIM) loadstep --corner typ
 
-corners: netlist
+corners: netlist gds
 	$(SIM) loadstep --corner typ,slow,fast
 
-stab: netlist
+stab: netlist gds
 	$(SIM) stab --corner typ,slow,fast
 
 # One draw of mismatch, seeded; signoff takes two samples at the least
-trim: seed netlist sar
+trim: seed netlist gds sar
 	$(SIM) trim --corner typ --samples 2 --seed $(SEED)
 
 seed:
 	@[[ "$(SEED)" =~ ^[0-9]+$$ ]] || { echo "make trim needs SEED=N with N a whole number, for example make trim SEED=3"; exit 2; }
 
-sense: netlist
+sense: netlist gds
 	$(SIM) sense --corner typ
 
-blocks: netlist
+blocks: netlist gds
 	$(SIM) blk_fb_ladder blk_trim_comparator --corner typ
+
+core: netlist gds
+	signoff sim signoff/belay_core.toml core --corner typ
 
 gds: $(CORE:%=build/layout/%.gds)
 

@@ -296,10 +296,11 @@ still rising when the selector came up (0.49 V at 45 us at the slow corner,
 where the rhigh is high), and the main loop lost up to 33 degrees (1.21). It
 was withdrawn.
 
-Status: open. The slow, 10 uA, VDDL-late start-up run is listed in the
-pending list with its figure. A cure needs either a selector that conducts
-without the local rail or a soft start whose node stays stiff at the loop's
-crossover, such as a slew-limited reference follower.
+Status: met. In the full sign-off run of 2026-12-25 with the changes of
+1.23 (4.5 pF feed-forward, 100 nA gate shunts) and the drawn core extracted,
+the same case settles at 65.1 us, and all 24 start-up runs are met, the
+worst at 256.9 us (slow, 20 mA, 1.8 V range, VDDL late). Which of the
+changes cured it was not isolated.
 
 1.21 Soft-start node coupled the tail into the reference input
 --------------------------------------------------------------
@@ -411,3 +412,19 @@ reaches 0.60 mV/mA and costs 13 degrees at fast, 1 mA and 12 degrees at
 typ, 10 uA; a 3:1 bias-loop mirror reaches 0.86 mV/mA and costs 4.5
 degrees. No change tried reached the target while keeping the margin rows,
 so the design keeps 0.97 mV/mA.
+
+1.25 Hold run without an operating point at the slow corner
+-----------------------------------------------------------
+
+In the full sign-off run of 2026-12-25 (drawn core extracted), slow sample
+2 finished its search with code -1 and then stopped in the operating point
+of the first hold run (2.0 V, -40 C): gmin and source stepping failed, with
+the r3_cmc units of the string reported beyond vmax. Rerun by hand as an
+operating point alone, the sample converges at 27 C at 2.0 V and at 3.3 V,
+and at -40 C with the pins 10000, 00001, 01111 and 00000, but not with
+11110 or 11111. Attempts that did not cure it: (1) nodesets on every
+selector node at the tap that the held code picks, (2) the rail nodeset at
+VIN - 0.22 V instead of VIN - 0.05 V, (3) an operating point at 27 C before
+the one at -40 C in the same process, (4) ``noopiter``, (5) 200 gmin steps.
+The sample is listed in the pending list. The other 23 samples are within
+10.75 mV.

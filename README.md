@@ -41,42 +41,42 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 
 The figures below come from the full `signoff run signoff/belay_rail.toml`
 of 2026-12-25 on the circuit and configuration of this commit (its spec
-table, `build/signoff/belay_rail/spec/table.md`). They are simulated on the
-schematic with estimated wire loads. Nothing is drawn or extracted yet. The
-run ends SIGNOFF OPEN: every miss is listed in `signoff/pending`, which CI
+table, `build/signoff/belay_rail/spec/table.md`). In every bench the drawn
+core (ecm_buffer and abl_mirror) is simulated from its extracted layout and
+the other blocks from their schematics with estimated wire loads, so the
+undershoot and phase-margin rows are judged on the extracted core. The run
+ends SIGNOFF FAIL only because one trim sample gives no value; that miss
+and the parts not built yet are listed in `signoff/pending`, which CI
 prints.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
-| Output error, typical | 1.5 % | 1.27 % (1.2 V range) | 2 of 2 |
-| Output error, all corners | 3 % | 1.49 % (fast, 1.2 V range) | 6 of 6 |
-| Undershoot, 10 uA to 20 mA | 60 mV | 39.7 mV (fast, 1.8 V range) | 6 of 6 |
-| Main-loop phase margin | 45 deg | 51.5 deg (typ, 10 uA, 1.2 V range) | 24 of 24 |
+| Output error, typical | 1.5 % | 1.26 % (1.2 V range) | 2 of 2 |
+| Output error, all corners | 3 % | 1.48 % (fast, 1.2 V range) | 6 of 6 |
+| Undershoot, 10 uA to 20 mA | 60 mV | 36.4 mV (fast, 1.8 V range) | 6 of 6 |
+| Main-loop phase margin | 45 deg | 57.6 deg (slow, 20 mA, 1.2 V range) | 24 of 24 |
 | Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 24 of 24 |
-| Start-up | 500 us | 600 us (slow, 10 uA, 1.2 V range, VDDL late: not settled) | 24 of 24 |
-| Quiescent current, typical | 5 uA | 3.80 uA (1.8 V range) | 2 of 2 |
+| Start-up | 500 us | 256.9 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
+| Quiescent current, typical | 5 uA | 3.87 uA (1.8 V range) | 2 of 2 |
 | Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.778 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 48.6 dB (slow, 20 mOhm) | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | 11.35 mV (fast, sample 7) | 24 of 24 |
-| Untrimmed error (reported) | none | 7.91 mV | 24 of 24 |
-| Line regulation (stretch) | 5 mV/V | 0.98 mV/V (fast) | 3 of 3 |
-| Current efficiency (stretch) | 99.7 % | 99.45 % (slow, 1.8 V range) | 6 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 45.9 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
+| PSRR at 1 MHz | 30 dB | 47.3 dB (slow, 20 mOhm) | 6 of 6 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | 10.75 mV | 23 of 24 |
+| Untrimmed error (reported) | none | 8.6 mV | 23 of 24 |
+| Line regulation (stretch) | 5 mV/V | 1.00 mV/V (fast) | 3 of 3 |
+| Current efficiency (stretch) | 99.7 % | 99.44 % (slow, 1.8 V range) | 6 of 6 |
+| Mid-load main-loop margin (own row) | 45 deg | 48.1 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
 | Mid-load bias-loop margin (own row) | 45 deg | 180 deg (no crossing) | 18 of 18 |
-| Peak bias-loop gain (own row) | -0.915 dB | -3.98 dB (slow, 20 mA, 1.8 V range) | 30 of 30 |
+| Peak bias-loop gain (own row) | -0.915 dB | -3.73 dB (slow, 20 mA, 1.8 V range) | 30 of 30 |
 
-Every run of every bench has an operating point. The operating points
-start from nodesets on every node that is not a device's own
-(`benches/start.inc`, design failure notes 1.11 and 1.18). The start-up
-miss is an overshoot after the selector of the string comes up late at the
-slow corner (design failure notes 1.20). A soft start of the reference cured
-it but cost the main loop up to 33 degrees of margin and was withdrawn
-(1.21). It is listed in `signoff/pending` with the efficiency stretch row.
+The stability bench prints the gain margin of both loops beside the phase
+margin. The plan's design budget of 55 degrees is not reached at mid load,
+and the load regulation on the 1.2 V range is 0.97 mV/mA against a target
+of 0.3 mV/mA (design failure notes 1.23 and 1.24). Slow trim sample 2 gives
+no value because the operating point of its hold run fails at -40 C (1.25).
 The trim bench restarts a sample whose ngspice stalls in the Icarus
-hand-over (1.22). In this run 8 of the 24 samples stalled once and gave
-their figures on the second run.
+hand-over (1.22); in this run 8 of the 24 samples stalled once.
 
-The `sense` bench (`make sense`, typical corner, schematic, 2026-12-25) measures
+The `sense` bench (`make sense`, typical corner, extracted core, 2026-12-25) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
 It gives the replica current I55 x M / Io and the tail boost Iv / I55 shown
 below.
@@ -89,7 +89,36 @@ below.
 | 5 mA | 1.015 | 2.66 |
 | 20 mA | 1.003 | 2.57 |
 
-## 3. Set-up
+## 3. Drawn core
+
+The core, `ecm_buffer` and `abl_mirror`, is drawn by one Magic script each
+(`layout/ecm_buffer.tcl`, `layout/abl_mirror.tcl`). The input pair and the
+beta pair are placed in common centroid with dummy fingers, and the 2.5:1
+PMOS mirror is one row of seven equal 2 um fingers with the two of the
+diode at the centre (V V D V D V V) and a dummy at each end. The other
+blocks remain schematics. Route loads between blocks (VG, VR, TAIL, FB and
+ISENSE) are estimated on the hand-written top level, so drawing a leaf
+removes only its own wiring.
+
+The figures below come from `signoff run signoff/belay_core.toml` of
+2026-12-25 (SIGNOFF PASS), on the extracted layout.
+
+| Cell | Area | Extracted wiring | DRC | LVS |
+|---|---|---|---|---|
+| ecm_buffer | 2683 um2 | 270 fF | clean | match |
+| abl_mirror | 303 um2 | 28 fF | clean | match |
+
+The row `core_offset` runs the extracted core with the pass devices as a
+unity-gain follower at 1 mA, started 100 mV low, and reads |VOUT - VREF|
+at the end of 300 us. It is 1.45 to 5.33 mV over 8 mismatch samples at each
+of the three corners (limit 12 mV). The project's own rule scripts
+(`make rules`, LU.b and the wide-metal spacing rules) find no violation in
+either cell.
+
+![ecm_buffer](doc/img/ecm_buffer.png)
+![abl_mirror](doc/img/abl_mirror.png)
+
+## 4. Set-up
 
 The main job and the tests are run with these two commands.
 
@@ -99,14 +128,18 @@ make test
 ```
 
 `make typ` runs the 10 uA to 20 mA load step of the whole regulator at the
-typical corner. `make corners`, `make stab`, `make trim SEED=3` and `make sense`
-run the other benches by hand. `make layout` and `make model` stop with a
-message, because the drawn core and the model are not built yet.
+typical corner, with the drawn core extracted. `make corners`, `make stab`,
+`make trim SEED=3`, `make sense` and `make core` run the other benches by
+hand. `make layout` draws the core, runs DRC, LVS and extraction through
+signoff and redraws the PNGs, and `make rules` runs the project's own rule
+scripts on it. `make model` stops with a message, because the model is not
+built yet.
 
-## 4. Tools
+## 5. Tools
 
 The project needs the sign-off command `signoff`, which is installed on the
 project's machines, together with xschem, ngspice with XSPICE and d_cosim,
-Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
+Icarus Verilog, Yosys, Magic, the klayout Python module (`$PYTHON_EXE`) and
+the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
 last line reads SIGNOFF PASS is signed off. Items that are still open are listed
 in `signoff/pending`, which CI prints.
