@@ -77,7 +77,7 @@ layout: netlist gds $(CORE:%=doc/img/%.png)
 	signoff run signoff/belay_core.toml --only drc,lvs,pex
 
 # Magic stops a script at an error and still exits 0, so only a fresh GDS counts
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
