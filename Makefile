@@ -14,6 +14,7 @@ CORE        := ecm_buffer abl_mirror
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
 .PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks gds layout model rules test clean
+.PHONY: crossings stress trim32
 
 all: netlist sar
 
@@ -96,6 +97,46 @@ rules:
 	        $$python rules/$$rule.py $$gds $$(basename $$gds .gds) || status=1; \
 	    done; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Verification runs outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS   := benches/crossings/crossings.toml
+STRESS      := benches/stress/stress.toml
+CORNERS_X   := ss_cold ff_hot sf_typ fs_typ
+JOBS        ?= 3
+
+# signoff takes a bench without a row across corners of unequal VIN only if
+# its deck uses {vdd}, which the comparator bench, on VDDL alone, does not.
+# Each crossing therefore runs by itself. The table is printed even when a
+# run fails, since a run without a value is a miss.
+crossings: netlist gds
+	@set -o pipefail; mkdir -p build; rm -f build/crossings.log; sim=0; \
+	for corner in $(CORNERS_X); do \
+	    signoff sim $(CROSSINGS) core blk_fb_ladder blk_trim_comparator quiescent loadstep \
+	        --corner $$corner -j $(JOBS) --out build/crossings/$$corner 2>&1 \
+	        | tee -a build/crossings.log || sim=1; \
+	done; \
+	$(PYTHON) measure/crossings_table.py build/crossings.log | tee build/crossings.txt; table=$$?; \
+	exit $$(( sim || table ))
+
+# The fast corner is the stress corner of the design review. The slow cold
+# corner at 3.6 V is added because the clamped local rail is highest there.
+stress: netlist gds
+	@set -o pipefail; mkdir -p build; \
+	signoff sim $(STRESS) stress --corner fast,ss_cold -j 2 --out build/stress 2>&1 \
+	    | tee build/stress.log; sim=$$?; \
+	$(PYTHON) measure/stress_table.py build/stress | tee build/stress.txt; table=$$?; \
+	exit $$(( sim || table ))
+
+# A sample without a value fails the target after the distribution is printed
+trim32: netlist sar gds
+	@set -o pipefail; mkdir -p build; \
+	$(SIM) trim --corner typ --samples 32 --seed 1 -j $(JOBS) --out build/trim32 2>&1 \
+	    | tee build/trim32.log; sim=$$?; \
+	$(PYTHON) measure/trim_stats.py build/trim32 | tee build/trim32.txt; stats=$$?; \
+	exit $$(( sim || stats ))
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -100,8 +100,10 @@ make test
 
 `make typ` runs the 10 uA to 20 mA load step of the whole regulator at the
 typical corner. `make corners`, `make stab`, `make trim SEED=3` and `make sense`
-run the other benches by hand. `make layout` and `make model` stop with a
-message, because the drawn core and the model are not built yet.
+run the other benches by hand. `make crossings`, `make stress` and
+`make trim32` are the verification runs outside CI, and
+`doc/verification.rst` records their results. `make layout` and `make model`
+stop with a message, because the drawn core and the model are not built yet.
 
 ## 4. Tools
 
