@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+from array import array
 from pathlib import Path
 
-import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,12 +72,13 @@ def write_raw(path, names, table, points=None):
     header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {points or len(table)}", "Variables:"]
     header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + numpy.asarray(table, "<f8").tobytes())
+    values = array("d", [value for row in table for value in row])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.tobytes())
 
 
 def test_raw_file_reads_back(tmp_path):
-    time = numpy.linspace(0, 1e-3, 5)
-    write_raw(tmp_path / "a.raw", ["time", "v(xdut.g)", "V(VOUT)"], numpy.column_stack([time, time * 2, time * 3]))
+    time = [index * 0.25e-3 for index in range(5)]
+    write_raw(tmp_path / "a.raw", ["time", "v(xdut.g)", "V(VOUT)"], [[at, at * 2, at * 3] for at in time])
     vectors = stress.read_raw(tmp_path / "a.raw")
     assert set(vectors) == {"time", "xdut.g", "vout"}
     assert vectors["vout"][4] == pytest.approx(3e-3)
@@ -96,9 +97,9 @@ def test_text_without_binary_marker_fails(tmp_path):
 
 
 def test_stress_signs_times_and_phases():
-    time = numpy.array([0.0, 100e-6, 400e-6, 800e-6])
-    vectors = {"time": time, "g": numpy.array([0.0, 3.5, 1.0, 0.0]),
-               "d": numpy.array([0.0, 0.0, 3.0, -0.5]), "s": numpy.array([0.0, 0.0, 0.0, 0.0])}
+    time = list([0.0, 100e-6, 400e-6, 800e-6])
+    vectors = {"time": time, "g": list([0.0, 3.5, 1.0, 0.0]),
+               "d": list([0.0, 0.0, 3.0, -0.5]), "s": list([0.0, 0.0, 0.0, 0.0])}
     device = ("leaf", "xdut.x1", "sg13_hv_nmos", "1u", "1u", {"d": "d", "g": "g", "s": "s", "b": "0"})
     row = stress.stress_rows([device], vectors)[0]
     assert (row["vgs_max"], row["vgs_min"], row["vgs_abs"]) == (3.5, 0.0, 3.5)
@@ -108,9 +109,9 @@ def test_stress_signs_times_and_phases():
 
 
 def test_stress_of_a_negative_swing_keeps_its_sign():
-    time = numpy.array([0.0, 800e-6])
-    vectors = {"time": time, "g": numpy.array([0.0, -3.4]), "s": numpy.array([0.0, 0.0]),
-               "d": numpy.array([0.0, 0.0])}
+    time = list([0.0, 800e-6])
+    vectors = {"time": time, "g": list([0.0, -3.4]), "s": list([0.0, 0.0]),
+               "d": list([0.0, 0.0])}
     device = ("leaf", "xdut.x1", "sg13_hv_pmos", "1u", "1u", {"d": "d", "g": "g", "s": "s", "b": "s"})
     row = stress.stress_rows([device], vectors)[0]
     assert row["vgs_abs"] == pytest.approx(3.4) and row["vgs_min"] == pytest.approx(-3.4)
@@ -118,7 +119,7 @@ def test_stress_of_a_negative_swing_keeps_its_sign():
 
 
 def test_unsaved_node_fails():
-    vectors = {"time": numpy.array([0.0, 1.0]), "g": numpy.array([0.0, 1.0])}
+    vectors = {"time": list([0.0, 1.0]), "g": list([0.0, 1.0])}
     device = ("leaf", "xdut.x1", "sg13_hv_nmos", "1u", "1u", {"d": "d", "g": "g", "s": "0", "b": "0"})
     with pytest.raises(stress.StressError):
         stress.stress_rows([device], vectors)
@@ -241,8 +242,8 @@ def test_missing_runs_are_misses():
 
 
 def test_held_level_is_placed_where_it_is_first_reached():
-    time = numpy.array([0.0, 50e-6, 400e-6, 900e-6])
-    difference = numpy.array([0.0, 3.1595, 3.1598, 3.1600])
+    time = list([0.0, 50e-6, 400e-6, 900e-6])
+    difference = list([0.0, 3.1595, 3.1598, 3.1600])
     high, high_time, low, low_time = stress.extremes(time, difference)
     assert high == pytest.approx(3.16) and high_time == pytest.approx(50e-6)
     assert low == 0.0 and low_time == 0.0

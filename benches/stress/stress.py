@@ -8,9 +8,8 @@ import os
 import re
 import subprocess
 import sys
+from array import array
 from pathlib import Path
-
-import numpy
 
 ROOT        = Path(__file__).resolve().parents[2]
 TOP         = ROOT / "spice" / "belay_rail.spice"
@@ -161,11 +160,14 @@ def read_raw(path):
         raise StressError(f"{path} has no variable or point count") from None
     if count != len(names):
         raise StressError(f"{path} lists {len(names)} variables, {count} announced")
-    body = numpy.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size != count * points or points < 2:
-        raise StressError(f"{path} holds {body.size} values, {count * points} announced")
-    table = body.reshape(points, count)
-    return {name: table[:, column] for column, name in enumerate(names)}
+    body = array("d")
+    payload = data[marker + len(b"Binary:\n"):]
+    if len(payload) % body.itemsize:
+        raise StressError(f"{path} ends within a value")
+    body.frombytes(payload)
+    if len(body) != count * points or points < 2:
+        raise StressError(f"{path} holds {len(body)} values, {count * points} announced")
+    return {name: body[column::count] for column, name in enumerate(names)}
 
 
 # ----------------------------------------------------------------------------
@@ -178,10 +180,10 @@ def extremes(time, difference):
     A level held for a long time, such as the clamped rail, is placed where it
     first comes within TIE_V of its extreme rather than at its last ripple.
     """
-    high, low = float(numpy.max(difference)), float(numpy.min(difference))
-    high_time = time[int(numpy.argmax(difference >= high - TIE_V))]
-    low_time = time[int(numpy.argmax(difference <= low + TIE_V))]
-    return high, float(high_time), low, float(low_time)
+    high, low = max(difference), min(difference)
+    high_time = next(at for at, value in zip(time, difference) if value >= high - TIE_V)
+    low_time = next(at for at, value in zip(time, difference) if value <= low + TIE_V)
+    return high, high_time, low, low_time
 
 
 def phase(time):
@@ -199,7 +201,7 @@ def stress_rows(devices, vectors):
 
     def voltage(node):
         if node == "0":
-            return numpy.zeros_like(time)
+            return [0.0] * len(time)
         if node not in vectors:
             raise StressError(f"node {node} was not saved")
         return vectors[node]
@@ -208,7 +210,8 @@ def stress_rows(devices, vectors):
     for block, path, model, width, length, nodes in devices:
         drain, gate, source = (voltage(nodes[terminal]) for terminal in ("d", "g", "s"))
         row = {"block": block, "device": path, "model": model, "w": width, "l": length}
-        for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source)):
+        for pair, first, second in (("gs", gate, source), ("gd", gate, drain), ("ds", drain, source)):
+            difference = [one - two for one, two in zip(first, second)]
             high, high_time, low, low_time = extremes(time, difference)
             row[f"v{pair}_max"] = high
             row[f"v{pair}_min"] = low
