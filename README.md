@@ -132,8 +132,10 @@ typical corner, with the drawn core extracted. `make corners`, `make stab`,
 `make trim SEED=3`, `make sense` and `make core` run the other benches by
 hand. `make layout` draws the core, runs DRC, LVS and extraction through
 signoff and redraws the PNGs, and `make rules` runs the project's own rule
-scripts on it. `make model` stops with a message, because the model is not
-built yet.
+scripts on it. `make crossings`, `make stress` and `make trim32` are the
+verification runs outside CI, and `doc/verification.rst` records their
+results. `make model` stops with a message, because the model is not built
+yet.
 
 ## 5. Tools
 
