@@ -185,14 +185,19 @@ read. The findings are listed in the following table.
        high through each operating point, and a trial lasts three clock
        periods, which gives the output 50 us from each code update to the
        hold instant.
-     - ``trimmed_error`` row, 24 of 24 samples with a value (11.4 mV at
-       worst), and the motion printed before every decision.
+     - ``trimmed_error`` row and the motion printed before every decision.
+       In the full sign-off run of 2026-12-25 (drawn core extracted) 23 of
+       24 samples give a value, 10.75 mV at worst; slow sample 2 fails in
+       its hold run (design failure note 1.25, in the pending list).
    * - RV-03
      - fast, 1 mA, 1.2 V range, 20 mOhm: 45.9 degrees of main-loop margin on
        the schematic, too little to survive extraction.
      - medium
      - A 4.5 pF feed-forward capacitor and 100 nA gate shunts raise the
-       worst schematic point to 49.4 degrees and typ, 10 uA to 61.6 degrees.
+       worst schematic point to 49.4 degrees and typ, 10 uA to 61.6 degrees
+       (hand reruns of the stab decks, 2026-12-25). With the drawn core
+       extracted the worst mid-load point is 48.1 degrees (full sign-off
+       run of 2026-12-25).
        The 55-degree budget is not reached after the attempts of design
        failure note 1.23. The gain margin of both loops is printed beside
        the phase margin.
@@ -203,7 +208,8 @@ read. The findings are listed in the following table.
        (0.97 mV/mA) and 29 mV on the 1.8 V range.
      - medium
      - Not reached. More first-stage gain costs the mid-load margin (design
-       failure note 1.24), so 0.97 mV/mA stands.
+       failure note 1.24), so 0.97 mV/mA (schematic, ``sense`` bench of
+       2026-12-25) stands.
      - ``loadstep`` rows and the ``sense`` bench.
    * - RV-05
      - typ, 1 mA, SEL18 from 1 to 0: the output takes 277 us to fall to the

@@ -290,11 +290,12 @@ of VG at light load.
 
 (4) A soft start of the reference inside ``ecm_buffer``: VREF reached the
 input pair through 3 MOhm (rhigh, 0.5 um by 1020 um) with 5 pF (cmim) to
-ground. All 24 start-up runs were then met, the worst at 246.75 us (slow,
-20 mA, 1.8 V range, VDDL late), but only because the filtered reference was
-still rising when the selector came up (0.49 V at 45 us at the slow corner,
-where the rhigh is high), and the main loop lost up to 33 degrees (1.21). It
-was withdrawn.
+ground. All 24 start-up runs were then met in a ``signoff sim`` of the
+startup bench at the three corners (schematic, 2026-12-24), the worst at
+246.75 us (slow, 20 mA, 1.8 V range, VDDL late), but only because the filtered reference was still rising when
+the selector came up (0.49 V at 45 us at the slow corner, where the rhigh
+is high, in a probe rerun of that deck), and the main loop lost up to 33
+degrees (1.21). It was withdrawn.
 
 Status: met. In the full sign-off run of 2026-12-25 with the changes of
 1.23 (4.5 pF feed-forward, 100 nA gate shunts) and the drawn core extracted,

@@ -44,10 +44,10 @@ of 2026-12-25 on the circuit and configuration of this commit (its spec
 table, `build/signoff/belay_rail/spec/table.md`). In every bench the drawn
 core (ecm_buffer and abl_mirror) is simulated from its extracted layout and
 the other blocks from their schematics with estimated wire loads, so the
-undershoot and phase-margin rows are judged on the extracted core. The run
-ends SIGNOFF FAIL only because one trim sample gives no value; that miss
-and the parts not built yet are listed in `signoff/pending`, which CI
-prints.
+undershoot and phase-margin rows are judged on the extracted core. The CI
+run of 2026-12-25 on a clean clone gave the same figures and ended SIGNOFF
+OPEN: the one trim sample without a value and the parts not built yet are
+listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
@@ -70,11 +70,13 @@ prints.
 
 The stability bench prints the gain margin of both loops beside the phase
 margin. The plan's design budget of 55 degrees is not reached at mid load,
-and the load regulation on the 1.2 V range is 0.97 mV/mA against a target
-of 0.3 mV/mA (design failure notes 1.23 and 1.24). Slow trim sample 2 gives
+and the load regulation on the 1.2 V range is 0.97 mV/mA on the schematic
+and 0.96 mV/mA with the extracted core (`sense` bench below) against a
+target of 0.3 mV/mA (design failure notes 1.23 and 1.24). Slow trim sample 2 gives
 no value because the operating point of its hold run fails at -40 C (1.25).
 The trim bench restarts a sample whose ngspice stalls in the Icarus
-hand-over (1.22); in this run 8 of the 24 samples stalled once.
+hand-over (1.22); 8 of the 24 samples stalled once in the run above and 6
+in the CI run.
 
 The `sense` bench (`make sense`, typical corner, extracted core, 2026-12-25) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
@@ -112,8 +114,8 @@ The row `core_offset` runs the extracted core with the pass devices as a
 unity-gain follower at 1 mA, started 100 mV low, and reads |VOUT - VREF|
 at the end of 300 us. It is 1.45 to 5.33 mV over 8 mismatch samples at each
 of the three corners (limit 12 mV). The project's own rule scripts
-(`make rules`, LU.b and the wide-metal spacing rules) find no violation in
-either cell.
+(`make rules`, LU.b and the wide-metal spacing rules) found no violation in
+either cell in the CI run of 2026-12-25.
 
 ![ecm_buffer](doc/img/ecm_buffer.png)
 ![abl_mirror](doc/img/abl_mirror.png)
