@@ -29,8 +29,8 @@ iinj_bias  0       isense      dc 0 ac 0
 .control
 set wr_singlescale
 unset wr_vecnames
-save v(fb) i(vinj_main) v(isense) i(vinj_bias)
-shell rm -f main_loop.txt bias_loop.txt
+save v(fb) i(vinj_main) v(isense) i(vinj_bias) v(vg) v(fb_brk)
+shell rm -f main_loop.txt bias_loop.txt stage1_gain.txt
 
 * Main loop
 alter vinj_main acmag=1
@@ -42,6 +42,9 @@ ac dec 40 1 1g
 set run2 = $curplot
 alter iinj_main acmag=0
 wrdata main_loop.txt {$run1}.v(fb) {$run1}.i(vinj_main) {$run2}.v(fb) {$run2}.i(vinj_main)
+
+* First stage, FB to VG with both loops closed
+wrdata stage1_gain.txt {$run1}.v(vg) {$run1}.v(fb_brk)
 
 * Bias loop
 alter vinj_bias acmag=1

@@ -472,7 +472,18 @@ def test_margin_command_refuses(tmp_path, kind):
 
 FIGURE_NAMES = ["pm_main_deg", "fc_main_hz", "pm_bias_deg", "fc_bias_hz",
                 "peak_bias_db", "peak_main_db", "gm_main_db", "fg_main_hz",
-                "gm_bias_db", "fg_bias_hz"]
+                "gm_bias_db", "fg_bias_hz", "stage1_gain"]
+
+
+def write_stage1(path, gain, frequencies=(1.0, 2.0)):
+    """FB drive of 1 mV at 30 degrees, VG answering with the given gain."""
+    drive = cmath.rect(1e-3, math.radians(30.0))
+    lines = []
+    for f in frequencies:
+        vg = gain * drive
+        lines.append(f"{f:.10e} {vg.real:.10e} {vg.imag:.10e} "
+                     f"{drive.real:.10e} {drive.imag:.10e}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_bias_loop(path):
@@ -516,6 +527,7 @@ def parse_figures(text):
 def test_stab_post_figures(tmp_path):
     write_main_loop(tmp_path / "main_loop.txt")
     write_bias_loop(tmp_path / "bias_loop.txt")
+    write_stage1(tmp_path / "stage1_gain.txt", 57.5)
 
     done = run_stab_post(tmp_path)
     assert done.returncode == 0, done.stderr
@@ -536,6 +548,30 @@ def test_stab_post_figures(tmp_path):
     assert figures["fg_main_hz"] == pytest.approx(fg_main, rel=1e-2)
     assert figures["gm_bias_db"] == pytest.approx(6.0206, abs=GM_TOL_DB)
     assert figures["fg_bias_hz"] == 1.0
+    assert figures["stage1_gain"] == pytest.approx(57.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [-240.0, 3.0e4])
+def test_stab_post_prints_a_latched_stage(tmp_path, gain):
+    write_main_loop(tmp_path / "main_loop.txt")
+    write_bias_loop(tmp_path / "bias_loop.txt")
+    write_stage1(tmp_path / "stage1_gain.txt", gain)
+    done = run_stab_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert parse_figures(done.stdout)["stage1_gain"] == pytest.approx(
+        gain, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "1 0 0 0 0\n",
+                                  "1 nan 0 1 0\n", "1 a 0 1 0\n"])
+def test_stab_post_refuses_bad_stage1_file(tmp_path, text):
+    write_main_loop(tmp_path / "main_loop.txt")
+    write_bias_loop(tmp_path / "bias_loop.txt")
+    (tmp_path / "stage1_gain.txt").write_text(text)
+    done = run_stab_post(tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "stage1_gain.txt" in done.stderr
 
 
 def test_stab_post_without_signoff_dir():
@@ -557,6 +593,7 @@ def test_stab_post_refuses_bad_bias_file(tmp_path, kind):
 
 def test_stab_post_refuses_missing_main_file(tmp_path):
     write_bias_loop(tmp_path / "bias_loop.txt")
+    write_stage1(tmp_path / "stage1_gain.txt", 57.5)
     done = run_stab_post(tmp_path)
     assert done.returncode == 1
     assert done.stdout == ""
