@@ -9,8 +9,11 @@
 # Finger width and length (um)
 set mirror_w    2.0  ;# XMPD, XMPV
 set mirror_l    2.0
-set sense_w     2.0  ;# XMN1, XMN2
-set sense_l     2.0
+set sense_w     2.0  ;# XMN1, XMN2, XMCN
+set sense_l     2.0  ;# XMN1, XMN2
+set cascode_l   1.0  ;# XMCN
+set shield_w    1.8  ;# XMCS, one unit finger of M55
+set shield_l    0.5
 
 # Mirror fingers in one row: XMPD (D), XMPV (V) and dummies (X)
 set mirror_row  {X V V D V D V V X}
@@ -20,11 +23,12 @@ set mirror_row  {X V V D V D V V X}
 # ----------------------------------------------------------------------------
 
 # M1 trunks in the left channel
-set trunk_x {GND 0.3 ISENSE 0.9 PD 1.5 TAIL 2.1 VIN 2.7}
+set trunk_x {GND 0.3 ISENSE 0.9 PD 1.5 TAIL 2.1 VIN 2.7 SN 3.3}
 
-set nmos_left   4.0   ;# first NMOS diffusion edge
-set pmos_left   3.66  ;# first PMOS diffusion edge
+set nmos_left   4.6   ;# first NMOS diffusion edge
+set pmos_left   4.26  ;# first PMOS diffusion edge
 set gap         0.32  ;# diffusion gap between mirror fingers
+set nmos_gap    0.6   ;# diffusion gap between NMOS devices
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -41,32 +45,37 @@ set owners [dict create]
 cellname create abl_mirror
 load abl_mirror
 
-# Substrate tie and sense mirror XMN1, XMN2
+# Substrate tie, sense mirror XMN1, XMN2 and cascode XMCN
 set y 0.3
-set span [span $sense_l 2]
-ptap [expr {$nmos_left - 0.4}] [expr {$nmos_left + $span + 0.4}] $y [expr {$y + 0.36}]
-set sense_x [expr {$nmos_left + $span / 2.0}]
-set sense_y [expr {$y + 0.9 + $sense_w / 2.0}]
-set strip_tracks [tracks $sense_y {GND -0.6 ISENSE 0 PD 0.6}]
-set gate_tracks  [tracks [expr {$sense_y + $sense_w / 2.0 + 0.29}] {ISENSE 0}]
-fingers sg13_hv_nmos $sense_w $sense_l $sense_x $sense_y {ISENSE ISENSE} {ISENSE GND PD}
+set spans [list [span $sense_l 2] [span $cascode_l 2]]
+lassign [lineup $nmos_left $nmos_gap $spans] sense_x cascode_x
+set nmos_right [expr {$cascode_x + [lindex $spans 1] / 2.0}]
+ptap [expr {$nmos_left - 0.4}] [expr {$nmos_right + 0.4}] $y [expr {$y + 0.36}]
+set sense_y [expr {$y + 1.5 + $sense_w / 2.0}]
+set strip_tracks [tracks $sense_y {PD -1.2 GND -0.6 SN 0 PN 0.6}]
+set gate_tracks  [tracks [expr {$sense_y + $sense_w / 2.0 + 0.29}] {SN 0 TAIL 0.6}]
+fingers sg13_hv_nmos $sense_w $sense_l $sense_x $sense_y {SN SN} {SN GND PN}
+fingers sg13_hv_nmos $sense_w $cascode_l $cascode_x $sense_y {TAIL TAIL} {PN PD PN}
 
-# Mirror row in the VIN well
+# Mirror row and sense cascode XMCS in the VIN well
 #
 # Every finger is a device of its own with its source on the left, because
 # a finger of XMPD between two of XMPV has no diffusion to share with them.
-set well_y   [expr {$sense_y + $sense_w / 2.0 + 1.2}]
+set well_y   [expr {$sense_y + $sense_w / 2.0 + 1.8}]
 set mirror_y [expr {$well_y + 0.7 + $mirror_w / 2.0}]
 set span [span $mirror_l 1]
-set strip_tracks [tracks $mirror_y {VIN -0.6 PD 0 TAIL 0.6}]
-set gate_tracks  [tracks [expr {$mirror_y + $mirror_w / 2.0 + 0.29}] {PD 0}]
+set strip_tracks [tracks $mirror_y {SN -1.8 ISENSE -1.2 VIN -0.6 PD 0 TAIL 0.6}]
+set gate_tracks  [tracks [expr {$mirror_y + $mirror_w / 2.0 + 0.29}] {PD 0 GND 0.6}]
 foreach finger $mirror_row x [lineup $pmos_left $gap [lrepeat [llength $mirror_row] $span]] {
     set gate  [dict get {V PD D PD X X} $finger]
     set drain [dict get {V TAIL D PD X VIN} $finger]
     fingers sg13_hv_pmos $mirror_w $mirror_l $x $mirror_y [list $gate] [list VIN $drain]
 }
-set pmos_right [expr {$x + $span / 2.0}]
-set y [expr {$mirror_y + $mirror_w / 2.0 + 0.97}]
+set shield_span [span $shield_l 1]
+set x [expr {$x + $span / 2.0 + $nmos_gap + $shield_span / 2.0}]
+fingers sg13_hv_pmos $shield_w $shield_l $x $mirror_y {GND} {ISENSE SN}
+set pmos_right [expr {$x + $shield_span / 2.0}]
+set y [expr {$mirror_y + $mirror_w / 2.0 + 1.57}]
 ntap VIN $pmos_left $pmos_right $y [expr {$y + 0.86}]
 rect nwell [expr {$pmos_left - 0.9}] $well_y [expr {$pmos_right + 0.9}] [expr {$y + 1.63}]
 

@@ -63,8 +63,9 @@ proc hook {net x y} {
 #
 # A dummy (gate X) is strapped on M1 to its outer strip. The finger map puts
 # both its strips on one net, so all its terminals share that net and LVS
-# drops it. Strips reach a track below their end through an M1 extension, gates
-# reach a track above their contact through an M1 stub.
+# drops it. A diode (gate < or >) is strapped the same way to its left or
+# right strip. Strips reach a track below their end through an M1 extension,
+# gates reach a track above their contact through an M1 stub.
 proc fingers {type w l x yc gates strips} {
     global strip_tracks gate_tracks
     set nf     [llength $gates]
@@ -88,8 +89,8 @@ proc fingers {type w l x yc gates strips} {
     set k 0
     foreach net $gates {
         set gx [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-        if {$net eq "X"} {
-            set side  [expr {$k == 0 ? -1 : 1}]
+        if {$net in {X < >}} {
+            set side  [expr {$net eq "<" || ($net eq "X" && $k == 0) ? -1 : 1}]
             set sx    [expr {$gx + $side * $pitch / 2.0}]
             set inner [expr {$gx + $side * ($l / 2.0 - 0.3)}]
             rect m1 [expr {min($sx - 0.13, $inner)}] [expr {$top - 0.4}] \

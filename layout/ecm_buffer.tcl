@@ -7,15 +7,17 @@
 # ----------------------------------------------------------------------------
 
 # Finger width and length (um)
-set drive_w    10.0  ;# XMD, XMDR, XMU
+set drive_w    10.0  ;# XMD, XMDR, XMU and cascodes XMCG, XMCR, XMCU
 set drive_l    2.0
+set stack_w    1.0   ;# XMNC1, XMNC2, XMNC3
+set stack_l    4.0
 set load_w     10.0  ;# XMNA, XMNB
 set beta_w     7.5   ;# XMXA, XMXB
 set quad_l     2.0
 set pair_w     10.0  ;# XM1, XM2
 set pair_l     1.5
-set limit_w    1.0   ;# XMLG, XMLR
-set bias_l     8.0   ;# XMLG, XMLR, XMB1, XMB0
+set limit_w    1.0   ;# XMLG, XMLR, XMBC
+set bias_l     8.0   ;# XMLG, XMLR, XMBC, XMB1, XMB0
 set clamp_w    4.5   ;# XMXG, XMXR
 set clamp_l    0.5
 set xmb1_w     8.0
@@ -25,10 +27,13 @@ set pu_l       2.0
 set cap_w      14.0  ;# XCVR
 set cap_l      14.0
 
-# Finger maps, left to right, as gate nets (X for a dummy) and strip nets.
-# Net A is the drain of XM1, XMNA and XMXA, net B that of XM2, XMNB and XMXB.
-set drive_gates   {B B B B B B B B A A A A}
-set drive_strips  {GND VG GND VG GND VR GND VR GND PU GND PU GND}
+# Finger maps, left to right, as gate nets (X for a dummy, < or > for a
+# diode) and strip nets. Net A is the drain of XM1, XMNA and XMXA, net B that
+# of XM2, XMNB and XMXB. Each drive device shares its row with its cascode,
+# joined through DG, DR or DU.
+set drive_gates   {B CB CB B B CB CB B B CB CB B B CB CB B A CB CB A A CB CB A}
+set drive_strips  {GND DG VG DG GND DG VG DG GND DR VR DR GND DR VR DR GND DU PU DU GND DU PU DU GND}
+set stack_strips  {{GND CL} {CL CM} {CM CB}}
 set load_gates    {X A B B A X}
 set load_strips   {A A GND B GND A A}
 set beta_gates    {X A B B A X}
@@ -49,12 +54,12 @@ set xmxr_strips   {VR YR VR}
 # M1 trunks in the left channel
 set trunk_x {
     GND 0.3  VIN 0.9  IBIAS 1.5  VREF 2.1  FB 2.7  TAIL 3.3
-    A   3.9  B   4.5  VG    5.1  VR   5.7  PU 6.3
+    A   3.9  B   4.5  VG    5.1  VR   5.7  PU 6.3  CB 6.9
 }
 
-set well_left  7.8   ;# both wells
-set nmos_left  8.1   ;# first NMOS diffusion edge
-set pmos_left  8.7   ;# first PMOS diffusion edge
+set well_left  8.4   ;# both wells
+set nmos_left  8.7   ;# first NMOS diffusion edge
+set pmos_left  9.3   ;# first PMOS diffusion edge
 set gap        0.6   ;# diffusion gap between cells in a row
 set well_gap   2.0   ;# TAIL well to VIN well
 
@@ -74,35 +79,41 @@ cellname create ecm_buffer
 load ecm_buffer
 
 # Columns
-set drive_span [span $drive_l [llength $drive_gates]]
-set drive_x    [expr {$nmos_left + $drive_span / 2.0}]
+set stack_span  [span $stack_l 1]
+set drive_spans [list [span $drive_l [llength $drive_gates]] {*}[lrepeat 3 $stack_span]]
+set stack_x     [lassign [lineup $nmos_left $gap $drive_spans] drive_x]
 set quad_spans [list [span $quad_l [llength $load_gates]] [span $quad_l [llength $beta_gates]]]
 lassign [lineup $nmos_left $gap $quad_spans] load_x beta_x
-set nmos_right [expr {max($drive_x + $drive_span / 2.0, $beta_x + [lindex $quad_spans 1] / 2.0)}]
+set nmos_right [expr {max([lindex $stack_x end] + $stack_span / 2.0, $beta_x + [lindex $quad_spans 1] / 2.0)}]
 
 set pair_span  [span $pair_l [llength $low_gates]]
 set pair_x     [expr {$pmos_left + $pair_span / 2.0}]
 set tail_right [expr {$pair_x + $pair_span / 2.0 + 0.9}]
 
-set clamp_spans [list [span $bias_l 1] [span $bias_l 1] \
+set clamp_spans [list [span $bias_l 1] [span $bias_l 1] [span $bias_l 1] \
     [span $clamp_l [llength $xmxg_gates]] [span $clamp_l [llength $xmxr_gates]]]
-lassign [lineup $pmos_left $gap $clamp_spans] xmlg_x xmlr_x xmxg_x xmxr_x
+lassign [lineup $pmos_left $gap $clamp_spans] xmlg_x xmlr_x xmbc_x xmxg_x xmxr_x
 set bias_spans [list [span $bias_l 1] [span $bias_l 1] [span $pu_l 1] [span $pu_l 1] [span $pu_l 1]]
 set bias_x     [lineup $pmos_left $gap $bias_spans]
-set vin_right  [expr {[lindex $bias_x end] + [lindex $bias_spans end] / 2.0 + 0.9}]
+set vin_right  [expr {max([lindex $bias_x end] + [lindex $bias_spans end] / 2.0,
+                          $xmxr_x + [lindex $clamp_spans end] / 2.0) + 0.9}]
 
-# Substrate tie and drivers XMD, XMDR, XMU
+# Substrate tie, drivers XMD, XMDR, XMU with their cascodes, and the
+# cascode bias stack XMNC1 to XMNC3
 set y 0.3
 ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
 set drive_y      [expr {$y + 0.9 + $drive_w / 2.0}]
-set strip_tracks [tracks $drive_y {VG -1.2 GND 0 VR 1.2 PU 2.4}]
-set gate_tracks  [tracks [expr {$drive_y + $drive_w / 2.0 + 0.29}] {B 0 A 0.6}]
+set strip_tracks [tracks $drive_y {CB -3.0 CM -2.4 CL -1.8 VG -1.2 GND 0 VR 1.2 PU 2.4 DG 3.0 DR 3.6 DU 4.2}]
+set gate_tracks  [tracks [expr {$drive_y + $drive_w / 2.0 + 0.29}] {B 0 A 0.6 CB 1.2}]
 fingers sg13_hv_nmos $drive_w $drive_l $drive_x $drive_y $drive_gates $drive_strips
+foreach x $stack_x strips $stack_strips {
+    fingers sg13_hv_nmos $stack_w $stack_l $x $drive_y {>} $strips
+}
 
 # Substrate tie and load quad
 #
 # The quad keeps its gates 0.4 um clear of the tie's pSD (pSD.j1).
-set y [expr {$drive_y + $drive_w / 2.0 + 1.35}]
+set y [expr {$drive_y + $drive_w / 2.0 + 1.95}]
 ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
 set half   [expr {max($load_w, $beta_w) / 2.0}]
 set quad_y [expr {$y + 1.25 + $half}]
@@ -125,14 +136,15 @@ ntap TAIL [expr {$pmos_left + 0.3}] [expr {$tail_right - 1.2}] $y [expr {$y + 0.
 set tail_top [expr {$high_y + $pair_w / 2.0 + 1.2}]
 rect nwell $well_left $tail_bottom $tail_right $tail_top
 
-# Replica clamps XMLG, XMXG and XMLR, XMXR
+# Replica clamps XMLG, XMXG and XMLR, XMXR, cascode bias source XMBC
 set vin_bottom [expr {$tail_top + $well_gap}]
 set half    [expr {max($clamp_w, $limit_w) / 2.0}]
 set clamp_y [expr {$vin_bottom + 0.75 + $half}]
-set strip_tracks [tracks $clamp_y {YR -1.2 YG -0.6 VIN 0 VG 0.6 VR 1.2}]
+set strip_tracks [tracks $clamp_y {CB -1.8 YR -1.2 YG -0.6 VIN 0 VG 0.6 VR 1.2}]
 set gate_tracks  [tracks [expr {$clamp_y + $half + 0.29}] {VG 0 VR 0.6 IBIAS 1.2}]
 fingers sg13_hv_pmos $limit_w $bias_l  $xmlg_x $clamp_y {IBIAS} {VIN YG}
 fingers sg13_hv_pmos $limit_w $bias_l  $xmlr_x $clamp_y {IBIAS} {VIN YR}
+fingers sg13_hv_pmos $limit_w $bias_l  $xmbc_x $clamp_y {IBIAS} {VIN CB}
 fingers sg13_hv_pmos $clamp_w $clamp_l $xmxg_x $clamp_y $xmxg_gates $xmxg_strips
 fingers sg13_hv_pmos $clamp_w $clamp_l $xmxr_x $clamp_y $xmxr_gates $xmxr_strips
 

@@ -11,14 +11,14 @@ C {iopin.sym} -400 -740 0 0 {name=p3 lab=ISENSE}
 C {iopin.sym} -400 -710 0 0 {name=p4 lab=TAIL}
 T {NMOS 1:1 copy of the replica current} -100 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=ISENSE}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ISENSE}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=SN}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=SN}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=GND}
 C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=GND}
 T {diode, saturated from 5 nA to 25 uA} -100 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -400 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=PD}
-C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=ISENSE}
+C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=PN}
+C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=SN}
 C {lab_pin.sym} 320 -400 0 1 {name=l7 lab=GND}
 C {lab_pin.sym} 320 -370 0 1 {name=l8 lab=GND}
 T {matched to MN1} 200 -340 0 0 0.2 0.2 {}
@@ -35,3 +35,20 @@ C {lab_pin.sym} 1020 -400 0 1 {name=l14 lab=VIN}
 C {lab_pin.sym} 980 -400 0 0 {name=l15 lab=PD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l16 lab=TAIL}
 T {5 fingers of 2 um, A = 2.5} 900 -340 0 0 0.2 0.2 {}
+T {Cascodes against VIN across the sense devices} -100 -250 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MCS l=0.5u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l17 lab=ISENSE}
+C {lab_pin.sym} 20 -100 0 1 {name=l18 lab=VIN}
+C {lab_pin.sym} -20 -100 0 0 {name=l19 lab=GND}
+C {lab_pin.sym} 20 -70 0 1 {name=l20 lab=SN}
+T {gate on GND and body on VIN hold ISENSE near 1 V
+while VR sits at VIN, so M55 stays under 2.7 V.
+One unit finger, the size of M55.} -100 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MCN l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 1 {name=l21 lab=PD}
+C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=TAIL}
+C {lab_pin.sym} 420 -100 0 1 {name=l23 lab=GND}
+C {lab_pin.sym} 420 -70 0 1 {name=l24 lab=PN}
+T {gate on TAIL (about 1.3 V) holds PN near 1 V
+while MPD pulls PD to VIN. 4/1 leaves MN2 0.47 V
+at 2.0 V, ss, -40 C and 20 mA on the 1.8 V range.} 300 -40 0 0 0.2 0.2 {}

@@ -65,19 +65,19 @@ C {lab_pin.sym} 820 -120 0 1 {name=l32 lab=GND}
 T {cross-coupled, beta = 0.75: gain boost 7,
 lower beta lost regulation, higher lost mid-load margin} 400 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -350 0 0 {name=MD l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -380 0 1 {name=l33 lab=VG}
+C {lab_pin.sym} 1420 -380 0 1 {name=l33 lab=DG}
 C {lab_pin.sym} 1380 -350 0 0 {name=l34 lab=B}
 C {lab_pin.sym} 1420 -350 0 1 {name=l35 lab=GND}
 C {lab_pin.sym} 1420 -320 0 1 {name=l36 lab=GND}
 T {gate pull-down, K = 2 x MNB} 1300 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -350 0 0 {name=MDR l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -380 0 1 {name=l37 lab=VR}
+C {lab_pin.sym} 1720 -380 0 1 {name=l37 lab=DR}
 C {lab_pin.sym} 1680 -350 0 0 {name=l38 lab=B}
 C {lab_pin.sym} 1720 -350 0 1 {name=l39 lab=GND}
 C {lab_pin.sym} 1720 -320 0 1 {name=l40 lab=GND}
 T {replica pull-down, equal to MD} 1600 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -150 0 0 {name=MU l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -180 0 1 {name=l41 lab=PU}
+C {lab_pin.sym} 1420 -180 0 1 {name=l41 lab=DU}
 C {lab_pin.sym} 1380 -150 0 0 {name=l42 lab=A}
 C {lab_pin.sym} 1420 -150 0 1 {name=l43 lab=GND}
 C {lab_pin.sym} 1420 -120 0 1 {name=l44 lab=GND}
@@ -128,3 +128,52 @@ C {lab_pin.sym} 2000 -380 0 1 {name=l73 lab=VR}
 C {lab_pin.sym} 2000 -320 0 1 {name=l74 lab=GND}
 T {0.3 pF on VR rolls off the bias loop above a few MHz,
 where the delayed pull-up left it near 0 dB} 1900 -290 0 0 0.2 0.2 {}
+T {Pull-down cascodes and their bias} 1300 20 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=MCG l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 120 0 1 {name=l75 lab=VG}
+C {lab_pin.sym} 1380 150 0 0 {name=l76 lab=CB}
+C {lab_pin.sym} 1420 150 0 1 {name=l77 lab=GND}
+C {lab_pin.sym} 1420 180 0 1 {name=l78 lab=DG}
+T {cascode of MD, takes VG at VIN off its drain.
+Fingers shared with MD, in triode at 2.0 V, ss, -40 C.} 1300 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 150 0 0 {name=MCR l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 120 0 1 {name=l79 lab=VR}
+C {lab_pin.sym} 1680 150 0 0 {name=l80 lab=CB}
+C {lab_pin.sym} 1720 150 0 1 {name=l81 lab=GND}
+C {lab_pin.sym} 1720 180 0 1 {name=l82 lab=DR}
+T {cascode of MDR, equal to MCG} 1600 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 150 0 0 {name=MCU l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 1 {name=l83 lab=PU}
+C {lab_pin.sym} 1980 150 0 0 {name=l84 lab=CB}
+C {lab_pin.sym} 2020 150 0 1 {name=l85 lab=GND}
+C {lab_pin.sym} 2020 180 0 1 {name=l86 lab=DU}
+T {cascode of MU, equal to MCG, so MU and MD
+keep equal drain voltages and no offset is added} 1900 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 150 0 0 {name=MBC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 120 0 1 {name=l87 lab=VIN}
+C {lab_pin.sym} 2320 150 0 1 {name=l88 lab=VIN}
+C {lab_pin.sym} 2280 150 0 0 {name=l89 lab=IBIAS}
+C {lab_pin.sym} 2320 180 0 1 {name=l90 lab=CB}
+T {100 nA from the reference, as MLG} 2200 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 150 0 0 {name=MNC1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 120 0 1 {name=l91 lab=CB}
+C {lab_pin.sym} 2580 150 0 0 {name=l92 lab=CB}
+C {lab_pin.sym} 2620 150 0 1 {name=l93 lab=GND}
+C {lab_pin.sym} 2620 180 0 1 {name=l94 lab=CM}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 150 0 0 {name=MNC2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 120 0 1 {name=l95 lab=CM}
+C {lab_pin.sym} 2880 150 0 0 {name=l96 lab=CM}
+C {lab_pin.sym} 2920 150 0 1 {name=l97 lab=GND}
+C {lab_pin.sym} 2920 180 0 1 {name=l98 lab=CL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 150 0 0 {name=MNC3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 120 0 1 {name=l99 lab=CL}
+C {lab_pin.sym} 3180 150 0 0 {name=l100 lab=CL}
+C {lab_pin.sym} 3220 150 0 1 {name=l101 lab=GND}
+C {lab_pin.sym} 3220 180 0 1 {name=l102 lab=GND}
+T {Three diodes of 1/4 hold CB near 2.1 V at ff, 105 C,
+so the cascodes see VIN - CB under 1.6 V, and near 2.9 V
+at ss, -40 C, 3.6 V, which leaves MD under 2.1 V. MBC runs
+into VIN at 2.0 V input, where CB near VIN keeps MD out of
+triode. The third diode puts MD and MU drains near 1.5 V
+at typ, which keeps part of the pull-down gain they had
+from channel-length modulation.} 2500 210 0 0 0.2 0.2 {}
