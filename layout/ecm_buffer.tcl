@@ -29,12 +29,10 @@ set cap_l      14.0
 
 # Finger maps, left to right, as gate nets (X for a dummy, < or > for a
 # diode) and strip nets. Net A is the drain of XM1, XMNA and XMXA, net B that
-# of XM2, XMNB and XMXB. Each drive device shares its fingers with its
-# cascode, joined through DG, DR or DU.
-set down_gates    {B CB CB B B CB CB B B CB CB B B CB CB B}
-set down_strips   {GND DG VG DG GND DG VG DG GND DR VR DR GND DR VR DR GND}
-set up_gates      {A CB CB A A CB CB A}
-set up_strips     {GND DU PU DU GND DU PU DU GND}
+# of XM2, XMNB and XMXB. Each drive device shares its row with its cascode,
+# joined through DG, DR or DU.
+set drive_gates   {B CB CB B B CB CB B B CB CB B B CB CB B A CB CB A A CB CB A}
+set drive_strips  {GND DG VG DG GND DG VG DG GND DR VR DR GND DR VR DR GND DU PU DU GND DU PU DU GND}
 set stack_strips  {{GND CL} {CL CM} {CM CB}}
 set load_gates    {X A B B A X}
 set load_strips   {A A GND B GND A A}
@@ -81,15 +79,12 @@ cellname create ecm_buffer
 load ecm_buffer
 
 # Columns
-set down_span  [span $drive_l [llength $down_gates]]
-set down_x     [expr {$nmos_left + $down_span / 2.0}]
-set stack_span [span $stack_l 1]
-set up_spans   [list [span $drive_l [llength $up_gates]] {*}[lrepeat 3 $stack_span]]
-set stack_x    [lassign [lineup $nmos_left $gap $up_spans] up_x]
+set stack_span  [span $stack_l 1]
+set drive_spans [list [span $drive_l [llength $drive_gates]] {*}[lrepeat 3 $stack_span]]
+set stack_x     [lassign [lineup $nmos_left $gap $drive_spans] drive_x]
 set quad_spans [list [span $quad_l [llength $load_gates]] [span $quad_l [llength $beta_gates]]]
 lassign [lineup $nmos_left $gap $quad_spans] load_x beta_x
-set nmos_right [expr {max($down_x + $down_span / 2.0, [lindex $stack_x end] + $stack_span / 2.0,
-                          $beta_x + [lindex $quad_spans 1] / 2.0)}]
+set nmos_right [expr {max([lindex $stack_x end] + $stack_span / 2.0, $beta_x + [lindex $quad_spans 1] / 2.0)}]
 
 set pair_span  [span $pair_l [llength $low_gates]]
 set pair_x     [expr {$pmos_left + $pair_span / 2.0}]
@@ -103,29 +98,22 @@ set bias_x     [lineup $pmos_left $gap $bias_spans]
 set vin_right  [expr {max([lindex $bias_x end] + [lindex $bias_spans end] / 2.0,
                           $xmxr_x + [lindex $clamp_spans end] / 2.0) + 0.9}]
 
-# Substrate tie and pull-downs XMD, XMDR with their cascodes
+# Substrate tie, drivers XMD, XMDR, XMU with their cascodes, and the
+# cascode bias stack XMNC1 to XMNC3
 set y 0.3
 ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
-set down_y       [expr {$y + 0.9 + $drive_w / 2.0}]
-set strip_tracks [tracks $down_y {VG -1.2 GND 0 VR 1.2 DG 2.4 DR 3.0}]
-set gate_tracks  [tracks [expr {$down_y + $drive_w / 2.0 + 0.29}] {B 0 CB 0.6}]
-fingers sg13_hv_nmos $drive_w $drive_l $down_x $down_y $down_gates $down_strips
-
-# Substrate tie, pull-up sense XMU with its cascode, cascode bias stack
-#
-# The rows above a tie keep their gates 0.4 um clear of its pSD (pSD.j1).
-set y [expr {$down_y + $drive_w / 2.0 + 1.35}]
-ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
-set up_y         [expr {$y + 1.25 + $drive_w / 2.0}]
-set strip_tracks [tracks $up_y {CB -3.0 CM -2.4 CL -1.8 PU -1.2 GND 0 DU 1.2}]
-set gate_tracks  [tracks [expr {$up_y + $drive_w / 2.0 + 0.29}] {A 0 CB 0.6}]
-fingers sg13_hv_nmos $drive_w $drive_l $up_x $up_y $up_gates $up_strips
+set drive_y      [expr {$y + 0.9 + $drive_w / 2.0}]
+set strip_tracks [tracks $drive_y {CB -3.0 CM -2.4 CL -1.8 VG -1.2 GND 0 VR 1.2 PU 2.4 DG 3.0 DR 3.6 DU 4.2}]
+set gate_tracks  [tracks [expr {$drive_y + $drive_w / 2.0 + 0.29}] {B 0 A 0.6 CB 1.2}]
+fingers sg13_hv_nmos $drive_w $drive_l $drive_x $drive_y $drive_gates $drive_strips
 foreach x $stack_x strips $stack_strips {
-    fingers sg13_hv_nmos $stack_w $stack_l $x $up_y {>} $strips
+    fingers sg13_hv_nmos $stack_w $stack_l $x $drive_y {>} $strips
 }
 
 # Substrate tie and load quad
-set y [expr {$up_y + $drive_w / 2.0 + 1.35}]
+#
+# The quad keeps its gates 0.4 um clear of the tie's pSD (pSD.j1).
+set y [expr {$drive_y + $drive_w / 2.0 + 1.95}]
 ptap [expr {$nmos_left + 0.1}] [expr {$nmos_right - 0.1}] $y [expr {$y + 0.36}]
 set half   [expr {max($load_w, $beta_w) / 2.0}]
 set quad_y [expr {$y + 1.25 + $half}]
