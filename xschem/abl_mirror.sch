@@ -49,6 +49,6 @@ C {lab_pin.sym} 420 -130 0 1 {name=l21 lab=PD}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=TAIL}
 C {lab_pin.sym} 420 -100 0 1 {name=l23 lab=GND}
 C {lab_pin.sym} 420 -70 0 1 {name=l24 lab=PN}
-T {gate on TAIL (about 1.3 V) holds PN near 1 V
+T {gate on TAIL (about 1.3 V) holds PN below 1.6 V
 while MPD pulls PD to VIN. 4/1 leaves MN2 0.47 V
 at 2.0 V, ss, -40 C and 20 mA on the 1.8 V range.} 300 -40 0 0 0.2 0.2 {}

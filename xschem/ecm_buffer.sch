@@ -148,7 +148,7 @@ C {lab_pin.sym} 1980 150 0 0 {name=l84 lab=CB}
 C {lab_pin.sym} 2020 150 0 1 {name=l85 lab=GND}
 C {lab_pin.sym} 2020 180 0 1 {name=l86 lab=DU}
 T {cascode of MU, equal to MCG, so MU and MD
-keep equal drain voltages and no offset is added} 1900 270 0 0 0.2 0.2 {}
+keep equal drain voltages} 1900 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 150 0 0 {name=MBC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 120 0 1 {name=l87 lab=VIN}
 C {lab_pin.sym} 2320 150 0 1 {name=l88 lab=VIN}
