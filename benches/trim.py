@@ -89,7 +89,7 @@ def logic_start():
     pairs += [("xdut.xfb.in_b[5]", "{vddl_set}"), ("xdut.xfb.sa[5]", 0), ("xdut.xfb.sb[5]", "{rail}"),
               ("xdut.xfb.code[5]", 0), ("xdut.xfb.code_b[5]", "{rail}")]
     high = ("track", "samp", "clkb", "slowb", "slowe", "evalb", "outa", "outb",
-            "sidea", "sideb", "tail", "seta", "setb", "q")
+            "sidea", "sideb", "tail", "seta", "setb", "q", "idle")
     low = ("trackb", "sampb", "sampd", "clkr", "slowd", "evmid", "clki", "outab", "outbb", "qb", "srmidb")
     pairs += [(f"xdut.xcmp.{node}", "{vddl_set}") for node in high]
     pairs += [(f"xdut.xcmp.{node}", 0) for node in low]
@@ -188,11 +188,12 @@ def deck(header, netlist, temp, vin, vddl):
         *logic_start(),
         "",
         ".control",
-        "save v(vout) v(xdut.fb) v(sample) v(cmp_clk) " + " ".join(f"v(t{bit}_a)" for bit in range(4, -1, -1)),
+        "save v(vout) v(xdut.fb) v(sample) v(cmp_clk) v(xdut.fbn) v(target) v(cmp_out) "
+        + " ".join(f"v(t{bit}_a)" for bit in range(4, -1, -1)),
         f"option temp={SEARCH_TEMP}",
         f"tran 100n {T_SEARCH}",
         "echo search done",
-        "wrdata search.txt v(vout) v(xdut.fb) v(sample) v(cmp_clk)",
+        "wrdata search.txt v(vout) v(xdut.fb) v(sample) v(cmp_clk) v(xdut.fbn) v(target) v(cmp_out)",
     ]
     for bit in range(4, -1, -1):
         lines += [
@@ -267,10 +268,10 @@ def waveforms(path):
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if len(words) != 8:
-            raise TrimError(f"{path.name}: line {number} has {len(words)} columns, 8 expected")
-        time, vout, _, fb, _, sample, _, clock = map(float, words)
-        rows.append((time, vout, fb, sample, clock))
+        if len(words) != 14:
+            raise TrimError(f"{path.name}: line {number} has {len(words)} columns, 14 expected")
+        time, vout, fb, sample, clock, fbn, target, decision = map(float, [words[0], *words[1::2]])
+        rows.append((time, vout, fb, sample, clock, fbn - target, decision))
     if len(rows) < 100:
         raise TrimError(f"{path.name} holds {len(rows)} points")
     return rows
@@ -314,6 +315,18 @@ def motions(rows):
     """
     return [abs(value_at(rows, 1, time) - value_at(rows, 1, time - MOTION_SPAN)) * 1e6
             for time in edges(rows, 3, False) if time > T_START]
+
+
+def decisions(rows):
+    """FBN less TARGET at each hold instant in uV, and the decision that followed it.
+
+    A decision is read 1 us after the strobe, once the comparator's own latch holds it.
+    """
+    found = []
+    holds = [time for time in edges(rows, 3, False) if time > T_START]
+    for hold, strobe in zip(holds, edges(rows, 4, True)):
+        found.append((value_at(rows, 5, hold) * 1e6, int(value_at(rows, 6, strobe + 1e-6) > SEARCH_VDDL / 2)))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -397,6 +410,9 @@ def main():
         print(f"fb_kick_uv_{number} = {value:.6g}")
     for number, value in enumerate(settle, start=1):
         print(f"motion_uv_{number} = {value:.6g}")
+    for number, (difference, high) in enumerate(decisions(rows), start=1):
+        print(f"fbn_target_uv_{number} = {difference:.6g}")
+        print(f"decision_{number} = {high}")
     print(f"fb_kick_uv = {max(strobes):.6g}")
     print(f"motion_uv = {max(settle):.6g}")
     print(f"code = {code}")

@@ -82,7 +82,7 @@ C {lab_pin.sym} 1200 -250 2 1 {name=l19 sig_type=std_logic lab=holdn}
 C {lab_pin.sym} 1200 -190 2 1 {name=l20 sig_type=std_logic lab=GND}
 T {StrongARM latch} -400 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPREA
-l=0.13u
+l=4u
 w=1u
 ng=1
 m=1
@@ -93,9 +93,9 @@ C {lab_pin.sym} 20 90 2 1 {name=l21 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 20 30 2 1 {name=l22 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -20 60 0 0 {name=l23 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 20 60 2 1 {name=l24 sig_type=std_logic lab=VDDL}
-T {precharge, resets in a few ns} 90 40 0 0 0.2 0.2 {}
+T {4 um2 each, because the precharge devices still conduct while clki hands over to the tail. At 0.13 um long their mismatch made most of the comparator's offset} 90 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MPREB
-l=0.13u
+l=4u
 w=1u
 ng=1
 m=1
@@ -107,7 +107,7 @@ C {lab_pin.sym} 620 30 2 1 {name=l26 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 580 60 0 0 {name=l27 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 620 60 2 1 {name=l28 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 60 0 0 {name=MPRESA
-l=0.13u
+l=4u
 w=1u
 ng=1
 m=1
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1220 30 2 1 {name=l30 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1180 60 0 0 {name=l31 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1220 60 2 1 {name=l32 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 60 0 0 {name=MPRESB
-l=0.13u
+l=4u
 w=1u
 ng=1
 m=1
@@ -131,9 +131,9 @@ C {lab_pin.sym} 1820 30 2 1 {name=l34 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1780 60 0 0 {name=l35 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1820 60 2 1 {name=l36 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MLPA
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -142,11 +142,11 @@ C {lab_pin.sym} 20 290 2 1 {name=l37 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 20 230 2 1 {name=l38 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -20 260 0 0 {name=l39 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 260 2 1 {name=l40 sig_type=std_logic lab=VDDL}
-T {4u/0.5u for low latch offset} 90 240 0 0 0.2 0.2 {}
+T {16 um2 for low latch offset} 90 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MLPB
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -156,9 +156,9 @@ C {lab_pin.sym} 620 230 2 1 {name=l42 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 580 260 0 0 {name=l43 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 620 260 2 1 {name=l44 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MLNA
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -167,11 +167,11 @@ C {lab_pin.sym} 20 430 2 1 {name=l45 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 20 490 2 1 {name=l46 sig_type=std_logic lab=sidea}
 C {lab_pin.sym} -20 460 0 0 {name=l47 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 460 2 1 {name=l48 sig_type=std_logic lab=GND}
-T {4u/0.5u for low latch offset} 90 440 0 0 0.2 0.2 {}
+T {16 um2 for low latch offset} 90 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MLNB
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -181,8 +181,8 @@ C {lab_pin.sym} 620 490 2 1 {name=l50 sig_type=std_logic lab=sideb}
 C {lab_pin.sym} 580 460 0 0 {name=l51 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 620 460 2 1 {name=l52 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MINP
-l=30u
-w=4u
+l=4u
+w=30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -192,10 +192,10 @@ C {lab_pin.sym} 20 630 2 1 {name=l53 sig_type=std_logic lab=sidea}
 C {lab_pin.sym} 20 690 2 1 {name=l54 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 660 0 0 {name=l55 sig_type=std_logic lab=holdp}
 C {lab_pin.sym} 20 660 2 1 {name=l56 sig_type=std_logic lab=GND}
-T {120 um2 each for 0.5 mV offset sigma. Narrow, because gate tunnelling at the precharged drain edge charges the hold node} 90 640 0 0 0.2 0.2 {}
+T {120 um2 each for 0.5 mV offset sigma. Wide and short for gain, so that the latch and precharge offsets stay below the pair's own. At 4u/30u they tripled it} 90 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MINN
-l=30u
-w=4u
+l=4u
+w=30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -593,7 +593,7 @@ C {lab_pin.sym} 1220 2170 2 1 {name=l183 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 1220 2110 2 1 {name=l184 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1180 2140 0 0 {name=l185 sig_type=std_logic lab=evalb}
 C {lab_pin.sym} 1220 2140 2 1 {name=l186 sig_type=std_logic lab=VDDL}
-T {Weak clki driver. clki rises in about 10 ns and falls in about 20 ns, so the tail and the precharge devices hand over gradually. With 0.1 ns edges the input pair's channel charge lifted the side nodes 0.9 V above VDDL, and the transient stopped at the evaluation and reset edges} 1290 2120 0 0 0.2 0.2 {}
+T {Weak clki driver. clki rises and falls in about 60 ns with the 4 um2 precharge gates, so the tail and the precharge devices hand over gradually. With 0.1 ns edges the input pair's channel charge lifted the side nodes 0.9 V above VDDL, and the transient stopped at the evaluation and reset edges} 1290 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2300 0 0 {name=MEVN3
 l=12u
 w=0.15u
@@ -801,6 +801,31 @@ C {lab_pin.sym} 1820 2990 2 1 {name=l251 sig_type=std_logic lab=srmidb}
 C {lab_pin.sym} 1820 3050 2 1 {name=l252 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1780 3020 0 0 {name=l253 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1820 3020 2 1 {name=l254 sig_type=std_logic lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3100 0 0 {name=MSRP5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3130 2 1 {name=l320 sig_type=std_logic lab=srmida}
+C {lab_pin.sym} 20 3070 2 1 {name=l321 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} -20 3100 0 0 {name=l322 sig_type=std_logic lab=seta}
+C {lab_pin.sym} 20 3100 2 1 {name=l323 sig_type=std_logic lab=VDDL}
+T {Minimum pull-ups hold each stack midpoint at VDDL while its set input is low. Floating between two off NMOS, srmidb was pulled to -0.23 V, and trim sample 10025 stopped there with a time step too small} 90 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3100 0 0 {name=MSRP6
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 3130 2 1 {name=l324 sig_type=std_logic lab=srmidb}
+C {lab_pin.sym} 1220 3070 2 1 {name=l325 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 1180 3100 0 0 {name=l326 sig_type=std_logic lab=setb}
+C {lab_pin.sym} 1220 3100 2 1 {name=l327 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2860 0 0 {name=MOUTP
 l=0.13u
 w=1u
@@ -826,6 +851,46 @@ C {lab_pin.sym} 2420 2990 2 1 {name=l259 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2420 3050 2 1 {name=l260 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2380 3020 0 0 {name=l261 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2420 3020 2 1 {name=l262 sig_type=std_logic lab=GND}
+T {Idle reset of the SR latch} 3000 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2540 0 0 {name=MIDLP
+l=30u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 2570 2 1 {name=l300 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 3020 2510 2 1 {name=l301 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 2980 2540 0 0 {name=l302 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 3020 2540 2 1 {name=l303 sig_type=std_logic lab=VDDL}
+T {starved pull-up delays the reset about 15 ns after CLK falls, so that the trim logic has taken the decision} 3090 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2700 0 0 {name=MIDLN
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 2670 2 1 {name=l304 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 3020 2730 2 1 {name=l305 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2980 2700 0 0 {name=l306 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 3020 2700 2 1 {name=l307 sig_type=std_logic lab=GND}
+T {releases the reset within a nanosecond of CLK rising} 3090 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3020 0 0 {name=MRST
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 2990 2 1 {name=l308 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3020 3050 2 1 {name=l309 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2980 3020 0 0 {name=l310 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 3020 3020 2 1 {name=l311 sig_type=std_logic lab=GND}
+T {Pulls qb low and q high whenever the comparator idles with CLK low. Without it the latch came up with q and qb both at 0.61 V at ss_cold. Twice the width of MSRP4, so it wins while q is still low} 3090 3000 0 0 0.2 0.2 {}
 T {Wire loads} -400 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3260 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 3230 2 1 {name=l263 sig_type=std_logic lab=INP}
