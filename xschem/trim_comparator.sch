@@ -192,7 +192,7 @@ C {lab_pin.sym} 20 630 2 1 {name=l53 sig_type=std_logic lab=sidea}
 C {lab_pin.sym} 20 690 2 1 {name=l54 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 660 0 0 {name=l55 sig_type=std_logic lab=holdp}
 C {lab_pin.sym} 20 660 2 1 {name=l56 sig_type=std_logic lab=GND}
-T {120 um2 each for 0.5 mV offset sigma. Wide and short for gain, so that the latch and precharge offsets stay below the pair's own. At 4u/30u they tripled it} 90 640 0 0 0.2 0.2 {}
+T {120 um2 each for 0.5 mV offset sigma. Wide and short for gain, so that the latch and precharge offsets stay below the pair's own. At 4u/30u they tripled it. Note that tunnelling at the precharged drain and source edges grows with the width. At the fast corner it charges each floating hold node by about 70 uV/us, which SAMPLE returns to FBN as a 1.7 mV kick} 90 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MINN
 l=4u
 w=30u
