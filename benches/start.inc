@@ -756,49 +756,62 @@
 .nodeset v(xdut.xbuf.yg)={vdd - 0.21}
 .nodeset v(xdut.xbuf.yr)={vdd - 0.21}
 .nodeset v(xdut.xabl.pd)={vdd - 0.95}
-.nodeset v(xdut.xfb.rail)={min(vdd - 0.22, 3.08)}
-.nodeset v(xdut.xfb.good)={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.rail)={min(vdd - 0.1, 2.8)}
+.nodeset v(xdut.xfb.good)={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.sense)=0
 .nodeset v(xdut.xfb.bad)=0
-.nodeset v(xdut.xfb.clamp[0])={min(vdd - 0.22, 3.08) * 1 / 4}
-.nodeset v(xdut.xfb.clamp[1])={min(vdd - 0.22, 3.08) * 2 / 4}
-.nodeset v(xdut.xfb.clamp[2])={min(vdd - 0.22, 3.08) * 3 / 4}
+.nodeset v(xdut.xfb.clamp[0])={min(vdd - 0.1, 2.8) * 1 / 3}
+.nodeset v(xdut.xfb.clamp[1])={min(vdd - 0.1, 2.8) * 2 / 3}
+.nodeset v(xdut.xfb.clamp[2])={min(vdd - 0.1, 2.8) * 5 / 6}
+.nodeset v(xdut.xfb.mirror)={min(vdd - 0.1, 2.8) - 0.9}
 .nodeset v(xdut.xfb.in_t[0])=0
 .nodeset v(xdut.xfb.in_b[0])={vddl}
 .nodeset v(xdut.xfb.sa[0])=0
-.nodeset v(xdut.xfb.sb[0])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.sb[0])={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.code[0])=0
-.nodeset v(xdut.xfb.code_b[0])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.code_b[0])={min(vdd - 0.1, 2.8)}
+.nodeset v(xdut.xfb.casa[0])={vddl - 0.6}
+.nodeset v(xdut.xfb.casb[0])=0
 .nodeset v(xdut.xfb.in_t[1])=0
 .nodeset v(xdut.xfb.in_b[1])={vddl}
 .nodeset v(xdut.xfb.sa[1])=0
-.nodeset v(xdut.xfb.sb[1])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.sb[1])={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.code[1])=0
-.nodeset v(xdut.xfb.code_b[1])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.code_b[1])={min(vdd - 0.1, 2.8)}
+.nodeset v(xdut.xfb.casa[1])={vddl - 0.6}
+.nodeset v(xdut.xfb.casb[1])=0
 .nodeset v(xdut.xfb.in_t[2])=0
 .nodeset v(xdut.xfb.in_b[2])={vddl}
 .nodeset v(xdut.xfb.sa[2])=0
-.nodeset v(xdut.xfb.sb[2])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.sb[2])={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.code[2])=0
-.nodeset v(xdut.xfb.code_b[2])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.code_b[2])={min(vdd - 0.1, 2.8)}
+.nodeset v(xdut.xfb.casa[2])={vddl - 0.6}
+.nodeset v(xdut.xfb.casb[2])=0
 .nodeset v(xdut.xfb.in_t[3])=0
 .nodeset v(xdut.xfb.in_b[3])={vddl}
 .nodeset v(xdut.xfb.sa[3])=0
-.nodeset v(xdut.xfb.sb[3])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.sb[3])={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.code[3])=0
-.nodeset v(xdut.xfb.code_b[3])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.code_b[3])={min(vdd - 0.1, 2.8)}
+.nodeset v(xdut.xfb.casa[3])={vddl - 0.6}
+.nodeset v(xdut.xfb.casb[3])=0
 .nodeset v(xdut.xfb.in_t[4])=0
 .nodeset v(xdut.xfb.in_b[4])={vddl}
 .nodeset v(xdut.xfb.sa[4])=0
-.nodeset v(xdut.xfb.sb[4])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.sb[4])={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.code[4])=0
-.nodeset v(xdut.xfb.code_b[4])={min(vdd - 0.22, 3.08)}
+.nodeset v(xdut.xfb.code_b[4])={min(vdd - 0.1, 2.8)}
+.nodeset v(xdut.xfb.casa[4])={vddl - 0.6}
+.nodeset v(xdut.xfb.casb[4])=0
 .nodeset v(xdut.xfb.in_t[5])={vddl * vsel}
 .nodeset v(xdut.xfb.in_b[5])={vddl * (1 - vsel)}
-.nodeset v(xdut.xfb.sa[5])={min(vdd - 0.22, 3.08) * vsel}
-.nodeset v(xdut.xfb.sb[5])={min(vdd - 0.22, 3.08) * (1 - vsel)}
-.nodeset v(xdut.xfb.code[5])={min(vdd - 0.22, 3.08) * vsel}
-.nodeset v(xdut.xfb.code_b[5])={min(vdd - 0.22, 3.08) * (1 - vsel)}
+.nodeset v(xdut.xfb.sa[5])={min(vdd - 0.1, 2.8) * vsel}
+.nodeset v(xdut.xfb.sb[5])={min(vdd - 0.1, 2.8) * (1 - vsel)}
+.nodeset v(xdut.xfb.code[5])={min(vdd - 0.1, 2.8) * vsel}
+.nodeset v(xdut.xfb.code_b[5])={min(vdd - 0.1, 2.8) * (1 - vsel)}
+.nodeset v(xdut.xfb.casa[5])={(vddl - 0.6) * (1 - vsel)}
+.nodeset v(xdut.xfb.casb[5])={(vddl - 0.6) * vsel}
 .nodeset v(xdut.xcmp.clkb)={vddl}
 .nodeset v(xdut.xcmp.evalb)={vddl}
 .nodeset v(xdut.xcmp.outa)={vddl}

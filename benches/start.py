@@ -10,7 +10,7 @@ UNITS     = 666
 NOMINAL   = 333
 TREE_BASE = {"tree12": 348, "tree18": 237}   # tap of the first level-0 leaf
 LEVELS    = 4                                 # code[0..3]; code[4] is inverted
-RAIL      = "{min(vdd - 0.22, 3.08)}"         # clamped local rail of fb_ladder
+RAIL      = "{min(vdd - 0.1, 2.8)}"           # clamped local rail of fb_ladder
 
 # Comparator with SAMPLE and CMP_CLK low: tracking off, latch reset high
 CMP_HIGH = ("clkb", "evalb", "outa", "outb", "q", "sampb", "sampd", "seta", "setb",
@@ -56,8 +56,10 @@ def nodesets(prefix, name):
              (f"v({prefix}xbuf.yr)", "{vdd - 0.21}"), (f"v({prefix}xabl.pd)", "{vdd - 0.95}")]
     sets += [(f"v({prefix}xfb.rail)", RAIL), (f"v({prefix}xfb.good)", RAIL),
              (f"v({prefix}xfb.sense)", 0), (f"v({prefix}xfb.bad)", 0)]
-    sets += [(f"v({prefix}xfb.clamp[{stage}])", f"{{{RAIL[1:-1]} * {stage + 1} / 4}}")
-             for stage in range(3)]
+    # The top diode is two devices on one gate, so clamp[2] sits halfway along it
+    sets += [(f"v({prefix}xfb.clamp[{stage}])", f"{{{RAIL[1:-1]} * {level}}}")
+             for stage, level in enumerate(("1 / 3", "2 / 3", "5 / 6"))]
+    sets += [(f"v({prefix}xfb.mirror)", f"{{{RAIL[1:-1]} - 0.9}}")]
     for bit in range(6):
         # TRIM pins idle low; SEL18 at the run's range
         low, high = ("{vddl * vsel}", "{vddl * (1 - vsel)}") if bit == 5 else (0, "{vddl}")
@@ -68,6 +70,9 @@ def nodesets(prefix, name):
             (f"v({prefix}xfb.sa[{bit}])", on), (f"v({prefix}xfb.sb[{bit}])", off),
             (f"v({prefix}xfb.code[{bit}])", on), (f"v({prefix}xfb.code_b[{bit}])", off),
         ]
+        # Cascode sources: low under the input device that is on
+        idle = ("{(vddl - 0.6) * (1 - vsel)}", "{(vddl - 0.6) * vsel}") if bit == 5 else ("{vddl - 0.6}", 0)
+        sets += [(f"v({prefix}xfb.casa[{bit}])", idle[0]), (f"v({prefix}xfb.casb[{bit}])", idle[1])]
     sets += [(f"v({prefix}xcmp.{node})", "{vddl}") for node in CMP_HIGH]
     sets += [(f"v({prefix}xcmp.{node})", 0) for node in CMP_LOW]
     sets += [(f"v({prefix}xcmp.srmida)", "{vddl - 0.17}"), ("v(cmp_out)", "{vddl}")]
