@@ -36,5 +36,5 @@ def test_selector_nodes_follow_the_idle_code():
 
 def test_range_shifter_follows_sel18():
     text = (ROOT / "benches" / "start_wired.inc").read_text()
-    assert ".nodeset v(xfb.code[5])={min(vdd - 0.22, 3.08) * vsel}" in text
+    assert ".nodeset v(xfb.code[5])={min(vdd - 0.1, 2.8) * vsel}" in text
     assert ".nodeset v(xfb.code[0])=0" in text
