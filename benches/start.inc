@@ -749,13 +749,21 @@
 .nodeset v(xdut.vg)={vdd - 0.8}
 .nodeset v(xdut.vr)={vdd - 0.8}
 .nodeset v(xdut.tail)=1.3
-.nodeset v(xdut.isense)=0.82
+.nodeset v(xdut.isense)=1.1
 .nodeset v(xdut.xbuf.a)=0.6
 .nodeset v(xdut.xbuf.b)=0.63
 .nodeset v(xdut.xbuf.pu)={vdd - 1.0}
 .nodeset v(xdut.xbuf.yg)={vdd - 0.21}
 .nodeset v(xdut.xbuf.yr)={vdd - 0.21}
 .nodeset v(xdut.xabl.pd)={vdd - 0.95}
+.nodeset v(xdut.xbuf.cb)={min(vdd - 0.1, 2.1)}
+.nodeset v(xdut.xbuf.cm)=1.4
+.nodeset v(xdut.xbuf.cl)=0.7
+.nodeset v(xdut.xbuf.dg)=1.4
+.nodeset v(xdut.xbuf.dr)=1.4
+.nodeset v(xdut.xbuf.du)=1.4
+.nodeset v(xdut.xabl.sn)=0.82
+.nodeset v(xdut.xabl.pn)=0.9
 .nodeset v(xdut.xfb.rail)={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.good)={min(vdd - 0.1, 2.8)}
 .nodeset v(xdut.xfb.sense)=0

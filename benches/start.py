@@ -50,10 +50,15 @@ def nodesets(prefix, name):
     # extremes of 10 uA and 20 mA, so that the first Newton step keeps the
     # pass device's gate, and so its current, in range.
     sets += [(f"v({prefix}vg)", "{vdd - 0.8}"), (f"v({prefix}vr)", "{vdd - 0.8}"),
-             (f"v({prefix}tail)", 1.3), (f"v({prefix}isense)", 0.82),
+             (f"v({prefix}tail)", 1.3), (f"v({prefix}isense)", 1.1),
              (f"v({prefix}xbuf.a)", 0.6), (f"v({prefix}xbuf.b)", 0.63),
              (f"v({prefix}xbuf.pu)", "{vdd - 1.0}"), (f"v({prefix}xbuf.yg)", "{vdd - 0.21}"),
              (f"v({prefix}xbuf.yr)", "{vdd - 0.21}"), (f"v({prefix}xabl.pd)", "{vdd - 0.95}")]
+    # Cascode bias and cascode sources; from 0 V the cascodes start cut off
+    sets += [(f"v({prefix}xbuf.cb)", "{min(vdd - 0.1, 2.1)}"), (f"v({prefix}xbuf.cm)", 1.4),
+             (f"v({prefix}xbuf.cl)", 0.7), (f"v({prefix}xbuf.dg)", 1.4),
+             (f"v({prefix}xbuf.dr)", 1.4), (f"v({prefix}xbuf.du)", 1.4),
+             (f"v({prefix}xabl.sn)", 0.82), (f"v({prefix}xabl.pn)", 0.9)]
     sets += [(f"v({prefix}xfb.rail)", RAIL), (f"v({prefix}xfb.good)", RAIL),
              (f"v({prefix}xfb.sense)", 0), (f"v({prefix}xfb.bad)", 0)]
     # The top diode is two devices on one gate, so clamp[2] sits halfway along it

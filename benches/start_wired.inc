@@ -749,13 +749,21 @@
 .nodeset v(vg)={vdd - 0.8}
 .nodeset v(vr)={vdd - 0.8}
 .nodeset v(tail)=1.3
-.nodeset v(isense)=0.82
+.nodeset v(isense)=1.1
 .nodeset v(xbuf.a)=0.6
 .nodeset v(xbuf.b)=0.63
 .nodeset v(xbuf.pu)={vdd - 1.0}
 .nodeset v(xbuf.yg)={vdd - 0.21}
 .nodeset v(xbuf.yr)={vdd - 0.21}
 .nodeset v(xabl.pd)={vdd - 0.95}
+.nodeset v(xbuf.cb)={min(vdd - 0.1, 2.1)}
+.nodeset v(xbuf.cm)=1.4
+.nodeset v(xbuf.cl)=0.7
+.nodeset v(xbuf.dg)=1.4
+.nodeset v(xbuf.dr)=1.4
+.nodeset v(xbuf.du)=1.4
+.nodeset v(xabl.sn)=0.82
+.nodeset v(xabl.pn)=0.9
 .nodeset v(xfb.rail)={min(vdd - 0.1, 2.8)}
 .nodeset v(xfb.good)={min(vdd - 0.1, 2.8)}
 .nodeset v(xfb.sense)=0

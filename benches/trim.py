@@ -73,7 +73,9 @@ def logic_start():
     """
     pairs = [
         ("xdut.vg", "{vin_set - 0.655}"), ("xdut.vr", "{vin_set - 0.665}"),
-        ("xdut.tail", 1.24), ("xdut.isense", 0.68),
+        ("xdut.tail", 1.24), ("xdut.isense", 1.1), ("xdut.xabl.sn", 0.68), ("xdut.xabl.pn", 0.9),
+        ("xdut.xbuf.cb", 2.1), ("xdut.xbuf.cm", 1.4), ("xdut.xbuf.cl", 0.7),
+        ("xdut.xbuf.dg", 1.4), ("xdut.xbuf.dr", 1.4), ("xdut.xbuf.du", 1.4),
         ("xdut.xfb.rail", "{rail}"), ("xdut.xfb.good", "{rail}"),
         ("xdut.xfb.sense", 0), ("xdut.xfb.bad", 0),
     ]

@@ -121,8 +121,8 @@ The findings of the plan review are listed in the following table.
      - beta 0.75 with 40 um2 load devices.
      - ``trimmed_error`` row (24 mismatch runs of the whole regulator), and
        the ``stage1_gain`` row: the stab bench's gain from FB to VG in 8
-       mismatch samples at each corner, at 10 uA and 20 mA, which must stay
-       positive.
+       mismatch samples at each corner at 10 uA, where the load devices are
+       in weak inversion, which must stay positive.
 
 3. Second review
 ================

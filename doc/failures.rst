@@ -427,5 +427,168 @@ and at -40 C with the pins 10000, 00001, 01111 and 00000, but not with
 selector node at the tap that the held code picks, (2) the rail nodeset at
 VIN - 0.22 V instead of VIN - 0.05 V, (3) an operating point at 27 C before
 the one at -40 C in the same process, (4) ``noopiter``, (5) 200 gmin steps.
-The sample is listed in the pending list. The other 23 samples are within
-10.75 mV.
+The other 23 samples were within 10.75 mV. The cause and the fix are given
+in 2.8.
+
+2. Stress and trim after the drawn core
+=======================================
+
+These failures were found by the runs of doc/verification.rst (crossings,
+stress and the 32-sample trim) and mended on 2026-12-25. Figures of the
+drawn cells come from their extraction, the other blocks are schematics.
+
+2.1 Pull-downs overstressed in a range change to 1.2 V
+------------------------------------------------------
+
+``make stress`` put 3.600 V between gate and drain of the buffer's VG and
+VR pull-downs (``XMD``, ``XMDR``) at the fast corner and at ss_cold, 3.358 V
+on the abl_mirror NMOS below the PMOS diode and 3.489 V on M55 (fast). The
+pass device cannot sink, so after SEL18 falls the loop holds VG and VR at VIN
+until the load has discharged the output, while node B and ISENSE sit near
+0 V. Cascodes ``XMCG``, ``XMCR`` and ``XMCU`` now sit above the pull-downs
+and the pull-up driver on a bias CB of three diodes fed with 100 nA from
+IBIAS, ``XMCN`` on TAIL above the abl_mirror NMOS, and ``XMCS`` with its gate
+at ground in series with the ISENSE input, which holds ISENSE near 1 V while
+VR is at VIN. The worst of these devices is now 2.63 V (M55, fast).
+
+2.2 Output error after the cascodes
+-----------------------------------
+
+With cascodes on ``XMD`` and ``XMDR`` alone on a two-diode bias, VOUT fell a
+further 5.6 mV at 20 mA at the fast corner, because the pull-downs lost the
+current that their high drain voltage had given them. A matching cascode on
+the pull-up driver (``XMCU``) kept the drains of ``XMD`` and ``XMU`` equal
+and cut the fall to 3.5 mV, with the typical error at 1.465 %. A third bias
+diode raised both drains to about 1.45 V and gave 1.398 % at typ
+(``signoff sim signoff/belay_rail.toml loadstep --corner typ``, extracted
+core), against 1.255 % before. The margin to the 1.5 % row is 0.10 %.
+
+2.3 Operating point lost on the new cascode nodes
+-------------------------------------------------
+
+After the cascodes were added, stab points on the 1.8 V range (fast 20 mA
+with both ESR values, typ 100 uA) and, with a two-row drawing of the buffer,
+the typical 1.8 V loadstep and quiescent decks gave NaN on every node. CB,
+its diode nodes and the cascode sources started at 0 V, so the cascodes
+started cut off. The start include now sets them near their levels at a few
+milliamperes. The two-row drawing was withdrawn in favour of one drive row.
+
+2.4 Buffer layout with diodes in shared diffusion
+-------------------------------------------------
+
+The three bias diodes drawn as one multi-finger device failed DRC (M1.b and
+M2.d, two places each), because each diode's Metal1 strap came within
+0.18 um of the next finger's gate contact. They are drawn as three
+single-finger devices.
+
+2.5 Trim moved the output away from 1.2 V
+-----------------------------------------
+
+``make trim32`` (typ, seed 1) left 20 of 31 samples farther from 1.2 V than
+untrimmed, with a signed sigma of 5.16 mV. The comparator alone, swept for
+its trip point in 11 mismatch samples, had 1.73 mV RMS input offset. With
+mismatch on one device group at a time, the precharge devices (0.13 um2)
+gave 3.0 mV RMS, the latch 0.96 mV, the input pair 0.43 mV and the switches,
+hold capacitors and buffers at most 0.14 mV. The 4 um by 30 um input pair had
+little gain, and its 1.8 pF of gate cut the held difference to 0.59 when the
+tail turned on, while the precharge devices still conducted during the slow
+clock hand-over. The pair is now 30 um by 4 um (the same 120 um2), the latch
+devices 16 um2 and the precharge devices 4 um2, which gives 0.62 mV RMS over
+8 samples. ``make trim32 JOBS=2`` then gave 32 of 32 samples, a signed mean
+of -1.41 mV, sigma 1.58 mV and worst 5.27 mV, with 3 samples moved away
+from 1.2 V.
+
+The remaining bias is the search itself. The SAR keeps the highest code
+whose output is still below the target, so the quantization error is up to
+one step (3.6 mV) below 1.2 V rather than the half step of the budget. The
+trimmed error stays within 5.27 mV of the 18 mV row, so the rounding is left
+as it is.
+
+At the fast corner the wider pair's gate leakage charges the floating hold
+nodes by about 70 uV/us, and the SAMPLE edge hands about 2.6 fC back to FBN.
+The block bench's kickback figure rose from 134 uV to 1697 uV there. The
+kick comes 37.5 us before the decision, and the fast trim bench shows 5.5 uV
+at the tap and 2.4 uV of motion, so it does not move a decision.
+
+2.6 Trim sample stopped at the comparator's SR latch
+----------------------------------------------------
+
+Typical sample 10025 of seed 1 stopped at 317.636 us with a time step of
+1.25e-19 s, 136 ns after the fourth strobe. The SR latch's ``srmidb`` floated
+between two off NMOS and was pulled to -0.23 V. Minimum PMOS pull-ups now
+hold both stack midpoints at VDDL while their set input is low, and the
+sample completes at code +1 with 1.74 mV error.
+
+2.7 Comparator latch metastable at power-up
+-------------------------------------------
+
+In the ss_cold quiescent run the comparator's output latch held q and qb at
+0.61 V and drew 17.1 uA from VDDL. A reset NMOS now pulls qb low once CLK has
+been low for about 15 ns, through a starved delay, after the SAR has read
+the decision. The same run draws 1.21 nA, and a rerun with the q and qb
+nodesets reversed settles to q at 1.32 V and qb at 8 nV.
+
+2.8 Selector tree without a start at -40 C
+------------------------------------------
+
+The hold run of 1.25 was reproduced on 2026-12-25 with ``signoff sim
+signoff/belay_rail.toml trim --corner slow --samples 2``, whose sample 2
+held 11111, and the same operating point alone (-40 C, 2.0 V, pins 11111)
+failed on the old ladder. Keepers alone, the feed gate alone, 1.5 um by
+0.6 um switches alone, start values on the true inputs and start values on
+the selector nodes at the ideal taps of the held code did not cure it. Start
+values on the 62 selector nodes at their solved voltages (from a deck with
+plain resistors in the string) did. The selector nodes float between off
+switches while the rail and code lines are low during stepping, with almost
+no leakage at -40 C, so the start of the tree is the likely cause. This
+reading was not confirmed further. The smaller shifter loads of 2.9 cured
+it alone. With the new ladder the point converges for 11111, 11110, 10000,
+01111 and 00000, and both slow samples give a value (0.51 mV and 3.71 mV).
+
+2.9 Thick-oxide overstress in fb_ladder
+---------------------------------------
+
+``MP_FEED`` had its gate at ground and carried 3.6 V. Four short clamp
+diodes in weak inversion held the local rail at 3.394 V at ss_cold, and at
+each SEL18 edge the load's gate capacitance kicked the released latch node
+0.68 V below ground, which put 4.06 V across the loads and drivers. The feed
+gate now sits on ``clamp[0]``. Three long diodes in moderate inversion clamp
+the rail at 2.69 V (fast) to 3.13 V (ss_cold). Cross-coupled NMOS keepers,
+loads of a third of the gate area and cascodes with their gates on VDDL
+limit the dip to 0.11 V. The selector switches are 1.2 um by 0.6 um, and
+the drivers and the detector are drawn at the rated lengths. The worst
+fb_ladder device is now at 3.19 V (``make stress``, 2026-12-25). The rail at
+the fast corner stays below the plan's 3.0 V, because a clamp without a bias
+current cannot be both stiff and flat over the corners.
+
+2.10 VDDL-good threshold below 0.7 V at the fast corners
+--------------------------------------------------------
+
+Against a fixed pull-up the release followed the NMOS threshold, from
+0.38 V (ff_hot) to 0.67 V (ss_cold). ``MN_DET`` is now 0.3 um by 100 um
+against a 1/120 copy of the top clamp diode and a copy of an NMOS biased at
+FB, which grows at the fast and hot corners. The first attempt, a long
+pull-up with 0.2 pF on the sense node, released 0.3 V late on the 2.4 V/ms
+ramp (1.11 V at typ). The release is now 0.85 V (typ), 0.88 V (slow),
+0.81 V (fast), 0.76 V (ff_hot) and 0.96 V (ss_cold), from the block bench
+``blk_fb_ladder`` (schematic).
+
+2.11 Trim search stopped with 0.6 um shifter inputs
+---------------------------------------------------
+
+With the shifter inputs ``MN_SHA`` and ``MN_SHB`` at 0.6, 0.65 or 0.7 um,
+the trim search stopped at 180.012 us (time step too small, at the first
+two-bit code step) in both samples at typ and slow. Gmin and tolerance
+options did not change it, and a 10 ns maximum step avoided it. At 0.45 um
+it passed. Cascodes with their gates on VDDL now carry the latch swing, so
+the input devices see at most 1.33 V and stay at 0.45 um.
+
+2.12 FB settling with half the rail feed
+----------------------------------------
+
+With a 0.3 um feed on ``clamp[0]`` (45 nA), the code-line charge at each
+code step took the rail 30 us to restore. The ladder's settling grew from
+16 us to 30 us at typ, and the ratio errors rose to 0.12 % (typ) and 0.42 %
+(slow, 1.8 V range). The feed and clamp widths were doubled and the rail
+capacitor raised to 4 pF, which gives 15.0 us, 0.026 % and 0.190 %. The
+quiescent current rose from 3.87 uA to 3.97 uA on the 1.8 V range.
