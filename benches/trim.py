@@ -79,7 +79,9 @@ def logic_start():
         ("xdut.xfb.rail", "{rail}"), ("xdut.xfb.good", "{rail}"),
         ("xdut.xfb.sense", 0), ("xdut.xfb.bad", 0),
     ]
-    pairs += [(f"xdut.xfb.clamp[{stage}]", f"{{rail * {stage + 1} / 4}}") for stage in range(3)]
+    # Three clamp diodes, the top one drawn as two devices in series
+    pairs += [(f"xdut.xfb.clamp[{stage}]", f"{{rail * {level}}}")
+              for stage, level in enumerate(("1 / 3", "2 / 3", "5 / 6"))]
     for bit in range(5):
         pairs += [
             (f"xdut.xfb.in_b[{bit}]", f"{{vddl_set * (1 - held * hold{bit})}}"),
@@ -113,7 +115,7 @@ def deck(header, netlist, temp, vin, vddl):
         "* point from the levels of its own supplies and pins.",
         f".param vin_set={SEARCH_VIN} vddl_set={SEARCH_VDDL} held=0",
         ".param " + " ".join(f"hold{bit}=0" for bit in range(4, -1, -1)),
-        ".param rail={min(vin_set - 0.05, 3.1)}",
+        ".param rail={min(vin_set - 0.1, 2.8)}",
         "",
         "* Supplies and references",
         "vsup   vsup     0        {vin_set}",

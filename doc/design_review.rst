@@ -60,8 +60,8 @@ The findings of the plan review are listed in the following table.
      - medium
      - String 2 um wide from one unit resistor, comparator inputs of
        120 um2 or more, budget 13.2 mV.
-     - ``trimmed_error`` row, 3 corners x 8 samples. The longer Monte Carlo
-       outside CI is not run yet.
+     - ``trimmed_error`` row, 3 corners x 8 samples, and ``make trim32``
+       (32 samples at typ, doc/verification.rst).
    * - DR-06
      - VIN ramped with VDDL at 0 V: undefined level shifters can select
        1.8 V on a 1.2 V rail.
@@ -90,8 +90,10 @@ The findings of the plan review are listed in the following table.
      - medium
      - Clamped local rail for the VIN-side logic; the pass gate bounded by
        M50.
-     - ``blk_fb_ladder`` prints the rail (3.12 V at typ, 3.3 V input). The
-       stress run over every thick-oxide device is not built yet.
+     - ``make stress`` over every thick-oxide device at the fast corner and
+       at ss_cold (doc/verification.rst). No device exceeds 3.3 V since the
+       fixes of design failure notes 2.1 and 2.9; 12 shifter inputs stay at
+       0.45 um at 1.33 V at most and are listed in the pending list.
    * - DR-10
      - typ, 10 uA: M50 at 5 nA leaves VG at several MOhm, so the gate pole
        sits on the crossover.
@@ -188,9 +190,9 @@ read. The findings are listed in the following table.
        periods, which gives the output 50 us from each code update to the
        hold instant.
      - ``trimmed_error`` row and the motion printed before every decision.
-       In the full sign-off run of 2026-12-25 (drawn core extracted) 23 of
-       24 samples give a value, 10.75 mV at worst; slow sample 2 fails in
-       its hold run (design failure note 1.25, in the pending list).
+       With the fixes of design failure notes 2.6, 2.8 and 2.13 all 24
+       samples give a value, 5.52 mV at worst (full sign-off run of
+       2026-12-25 and its fast samples rerun, drawn core extracted).
    * - RV-03
      - fast, 1 mA, 1.2 V range, 20 mOhm: 45.9 degrees of main-loop margin on
        the schematic, too little to survive extraction.
@@ -198,8 +200,8 @@ read. The findings are listed in the following table.
      - A 4.5 pF feed-forward capacitor and 100 nA gate shunts raise the
        worst schematic point to 49.4 degrees and typ, 10 uA to 61.6 degrees
        (hand reruns of the stab decks, 2026-12-25). With the drawn core
-       extracted the worst mid-load point is 48.1 degrees (full sign-off
-       run of 2026-12-25).
+       extracted the worst mid-load point is 51.0 degrees (full sign-off
+       run of 2026-12-25, with the cascodes of design failure note 2.1).
        The 55-degree budget is not reached after the attempts of design
        failure note 1.23. The gain margin of both loops is printed beside
        the phase margin.
@@ -211,7 +213,8 @@ read. The findings are listed in the following table.
      - medium
      - Not reached. More first-stage gain costs the mid-load margin (design
        failure note 1.24), so 0.97 mV/mA (schematic, ``sense`` bench of
-       2026-12-25) stands.
+       2026-12-25) stands. With the cascodes of note 2.1 and the drawn core
+       extracted it is 1.03 mV/mA (``make sense``, 2026-12-25).
      - ``loadstep`` rows and the ``sense`` bench.
    * - RV-05
      - typ, 1 mA, SEL18 from 1 to 0: the output takes 277 us to fall to the

@@ -592,3 +592,16 @@ code step took the rail 30 us to restore. The ladder's settling grew from
 (slow, 1.8 V range). The feed and clamp widths were doubled and the rail
 capacitor raised to 4 pF, which gives 15.0 us, 0.026 % and 0.190 %. The
 quiescent current rose from 3.87 uA to 3.97 uA on the 1.8 V range.
+
+2.13 Trim hold runs started on the old rail level
+-------------------------------------------------
+
+In the full sign-off run of 2026-12-25, fast samples 3 and 7 stopped in the
+operating point of their hold run (3.6 V, 105 C) with "timestep too small".
+The trim bench still started the ladder's local rail at VIN - 0.05 V up to
+3.1 V and its clamp nodes at quarter steps, the levels of the old clamp of
+four diodes, while the new clamp holds the rail at 2.69 V there. The bench
+now starts the rail at VIN - 0.1 V up to 2.8 V and the three clamp nodes at
+a third, two thirds and five sixths of it, as the shared start include does.
+``signoff sim signoff/belay_rail.toml trim --corner fast --samples 8`` then
+gave all eight samples, the worst at 5.52 mV.

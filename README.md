@@ -39,44 +39,47 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 
 ## 2. Results
 
-The figures below come from the full `signoff run signoff/belay_rail.toml`
-of 2026-12-25 on the circuit and configuration of this commit (its spec
-table, `build/signoff/belay_rail/spec/table.md`). In every bench the drawn
-core (ecm_buffer and abl_mirror) is simulated from its extracted layout and
-the other blocks from their schematics with estimated wire loads, so the
-undershoot and phase-margin rows are judged on the extracted core. The CI
-run of 2026-12-25 on a clean clone gave the same figures and ended SIGNOFF
-OPEN: the one trim sample without a value and the parts not built yet are
-listed in `signoff/pending`, which CI prints.
+The figures below come from the full `signoff run signoff/belay_rail.toml
+-j 7` of 2026-12-25 (08:19 to 08:43 UTC) on the circuit of this commit (its
+spec table, `build/signoff/belay_rail/spec/table.md`). In every bench the
+drawn core (ecm_buffer and abl_mirror) is simulated from its extracted
+layout and the other blocks from their schematics with estimated wire loads,
+so the undershoot and phase-margin rows are judged on the extracted core. In
+that run two fast trim samples stopped in the operating point of their hold
+run, because the trim bench still started the ladder's local rail at its old
+level. With the start mended, `signoff sim signoff/belay_rail.toml trim
+--corner fast --samples 8` gave all eight fast samples, and the trim rows
+below combine those with the typical and slow samples of the full run. The
+parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
-| Output error, typical | 1.5 % | 1.26 % (1.2 V range) | 2 of 2 |
-| Output error, all corners | 3 % | 1.48 % (fast, 1.2 V range) | 6 of 6 |
-| Undershoot, 10 uA to 20 mA | 60 mV | 36.4 mV (fast, 1.8 V range) | 6 of 6 |
-| Main-loop phase margin | 45 deg | 57.6 deg (slow, 20 mA, 1.2 V range) | 24 of 24 |
+| Output error, typical | 1.5 % | 1.40 % (1.2 V range) | 2 of 2 |
+| Output error, all corners | 3 % | 1.70 % (fast, 1.2 V range) | 6 of 6 |
+| Undershoot, 10 uA to 20 mA | 60 mV | 40.0 mV (fast, 1.8 V range) | 6 of 6 |
+| Main-loop phase margin | 45 deg | 58.1 deg (typ, 20 mA, 1.2 V range) | 24 of 24 |
 | Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 24 of 24 |
-| Start-up | 500 us | 256.9 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
-| Quiescent current, typical | 5 uA | 3.87 uA (1.8 V range) | 2 of 2 |
+| Start-up | 500 us | 264.3 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
+| Quiescent current, typical | 5 uA | 3.95 uA (1.8 V range) | 2 of 2 |
 | Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.778 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 47.3 dB (slow, 20 mOhm) | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | 10.75 mV | 23 of 24 |
-| Untrimmed error (reported) | none | 8.6 mV | 23 of 24 |
-| Line regulation (stretch) | 5 mV/V | 1.00 mV/V (fast) | 3 of 3 |
-| Current efficiency (stretch) | 99.7 % | 99.44 % (slow, 1.8 V range) | 6 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 48.1 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
+| PSRR at 1 MHz | 30 dB | 47.9 dB (slow, 20 mOhm) | 6 of 6 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | 5.52 mV (fast) | 24 of 24 |
+| Untrimmed error (reported) | none | 9.13 mV (fast) | 24 of 24 |
+| Line regulation (stretch) | 5 mV/V | 0.54 mV/V (slow) | 3 of 3 |
+| Current efficiency (stretch) | 99.7 % | 99.46 % (slow, 1.8 V range) | 6 of 6 |
+| Mid-load main-loop margin (own row) | 45 deg | 51.0 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
 | Mid-load bias-loop margin (own row) | 45 deg | 180 deg (no crossing) | 18 of 18 |
-| Peak bias-loop gain (own row) | -0.915 dB | -3.73 dB (slow, 20 mA, 1.8 V range) | 30 of 30 |
+| Peak bias-loop gain (own row) | -0.915 dB | -1.63 dB (slow, 20 mA, 1.2 V range) | 30 of 30 |
+| First-stage gain, FB to VG, 8 mismatch samples (own row) | above 0 | 160.9 V/V (slow, 10 uA) | 24 of 24 |
 
 The stability bench prints the gain margin of both loops beside the phase
 margin. The plan's design budget of 55 degrees is not reached at mid load,
-and the load regulation on the 1.2 V range is 0.97 mV/mA on the schematic
-and 0.96 mV/mA with the extracted core (`sense` bench below) against a
-target of 0.3 mV/mA (design failure notes 1.23 and 1.24). Slow trim sample 2 gives
-no value because the operating point of its hold run fails at -40 C (1.25).
-The trim bench restarts a sample whose ngspice stalls in the Icarus
-hand-over (1.22); 8 of the 24 samples stalled once in the run above and 6
-in the CI run.
+and the load regulation on the 1.2 V range is 1.03 mV/mA with the extracted
+core (`sense` bench below) against a target of 0.3 mV/mA (design failure
+notes 1.23 and 1.24). The cascodes that keep the thick-oxide devices within
+their rating raised the typical output error from 1.26 % to 1.40 % and the
+peak bias-loop gain from -3.73 dB to -1.63 dB (notes 2.1 and 2.2). The trim
+bench restarts a sample whose ngspice stalls in the Icarus hand-over (1.22).
 
 The `sense` bench (`make sense`, typical corner, extracted core, 2026-12-25) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
@@ -85,11 +88,11 @@ below.
 
 | Load | I55 x M / Io | Iv / I55 |
 |---|---|---|
-| 10 uA | 1.162 | 2.95 |
-| 100 uA | 1.073 | 2.93 |
-| 1 mA | 1.035 | 2.80 |
-| 5 mA | 1.015 | 2.66 |
-| 20 mA | 1.003 | 2.57 |
+| 10 uA | 1.076 | 2.56 |
+| 100 uA | 1.002 | 2.52 |
+| 1 mA | 0.991 | 2.48 |
+| 5 mA | 0.990 | 2.46 |
+| 20 mA | 0.989 | 2.43 |
 
 ## 3. Drawn core
 
@@ -97,7 +100,10 @@ The core, `ecm_buffer` and `abl_mirror`, is drawn by one Magic script each
 (`layout/ecm_buffer.tcl`, `layout/abl_mirror.tcl`). The input pair and the
 beta pair are placed in common centroid with dummy fingers, and the 2.5:1
 PMOS mirror is one row of seven equal 2 um fingers with the two of the
-diode at the centre (V V D V D V V) and a dummy at each end. The other
+diode at the centre (V V D V D V V) and a dummy at each end. Cascodes on a
+bias of the buffer's own hold VIN off the pull-downs and off the mirror's
+NMOS, so that no thick-oxide device sees more than 3.3 V while a range
+change holds the pass gate at VIN (`make stress`, doc/verification.rst). The other
 blocks remain schematics. Route loads between blocks (VG, VR, TAIL, FB and
 ISENSE) are estimated on the hand-written top level, so drawing a leaf
 removes only its own wiring.
@@ -107,12 +113,12 @@ The figures below come from `signoff run signoff/belay_core.toml` of
 
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
-| ecm_buffer | 2683 um2 | 270 fF | clean | match |
-| abl_mirror | 303 um2 | 28 fF | clean | match |
+| ecm_buffer | 5847 um2 | 376 fF | clean | match |
+| abl_mirror | 386 um2 | 47 fF | clean | match |
 
 The row `core_offset` runs the extracted core with the pass devices as a
 unity-gain follower at 1 mA, started 100 mV low, and reads |VOUT - VREF|
-at the end of 300 us. It is 1.45 to 5.33 mV over 8 mismatch samples at each
+at the end of 300 us. It is 0.04 to 5.47 mV over 8 mismatch samples at each
 of the three corners (limit 12 mV). The project's own rule scripts
 (`make rules`, LU.b and the wide-metal spacing rules) found no violation in
 either cell in the CI run of 2026-12-25.
