@@ -605,3 +605,19 @@ now starts the rail at VIN - 0.1 V up to 2.8 V and the three clamp nodes at
 a third, two thirds and five sixths of it, as the shared start include does.
 ``signoff sim signoff/belay_rail.toml trim --corner fast --samples 8`` then
 gave all eight samples, the worst at 5.52 mV.
+
+2.14 CI run over its time with a trim sample stalled six times
+--------------------------------------------------------------
+
+The CI run of 2026-12-25 on a clean clone of commit 76bdab0 took 33.7
+minutes on 8 cores, 1907 s of it in the specification rows of belay_rail,
+against 30 minutes allowed. The stage1_gain row added 24 stab runs, and the
+cascodes, the ladder's keepers and the larger comparator added devices to
+every deck. In the same run, typical trim sample 8 stalled in the Icarus
+hand-over of note 1.22 in all six attempts, so the trimmed_error row had no
+value and the run ended SIGNOFF FAIL. Its search transient had finished
+each time (``search.txt`` reaches 420 us), so the stall falls between the
+search and the hold runs, while the co-simulator is still loaded. The same
+sample completed in the full sign-off run of the same day. Running the hold
+runs in a second ngspice process without the d_cosim instance would take
+the hand-over out of that step. This is not mended yet.

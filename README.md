@@ -152,6 +152,10 @@ project's machines, together with xschem, ngspice with XSPICE and d_cosim,
 Icarus Verilog, Yosys, Magic, the klayout Python module (`$PYTHON_EXE`) and
 the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
 last line reads SIGNOFF PASS is signed off. CI (`.ci/run`) runs both
-configurations whole, the rule scripts and the tests; on a clean clone with
-an empty HOME it took 24 minutes on 8 cores on 2026-12-25. Items that are still open are listed
-in `signoff/pending`, which CI prints.
+configurations whole, the rule scripts and the tests. On a clean clone of
+commit 76bdab0 with an empty HOME it took 33.7 minutes on 8 cores on
+2026-12-25, over the 30 minutes that CI is allowed, and ended with exit 1:
+belay_core passed, the rule scripts found no violation and the 157 tests
+passed, but typical trim sample 8 of belay_rail stalled in the Icarus
+hand-over in all six attempts (design failure note 2.14). Items that are
+still open are listed in `signoff/pending`, which CI prints.
