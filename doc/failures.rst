@@ -618,9 +618,6 @@ hand-over of note 1.22 in all six attempts, so the trimmed_error row had no
 value and the run ended SIGNOFF FAIL. Its search transient had finished
 each time (``search.txt`` reaches 420 us), so the stall falls between the
 search and the hold runs, while the co-simulator is still loaded. The same
-sample completed in the full sign-off run of the same day. The hold runs
-now run in a second ngspice process without the d_cosim instance, which
-takes the hand-over out of that step. With it, ``signoff sim
-signoff/belay_rail.toml trim --corner typ --samples 8 -j 8`` of 2026-12-25
-gave the same eight figures as the full run and no stall. The change has
-not been through a CI run yet, and the CI time is not mended.
+sample completed in the full sign-off run of the same day. Running the hold
+runs in a second ngspice process without the d_cosim instance would take
+the hand-over out of that step. This is not mended yet.
