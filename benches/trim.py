@@ -102,80 +102,19 @@ def logic_start():
     return nodesets(pairs)
 
 
-LOGIC_LINES = [
-    "* Logic inputs: 40 kHz clock, reset and start",
-    f"vclk   clk_a    0        pulse(0 {SEARCH_VDDL} 5u 10n 10n 12.49u 25u)",
-    f"vrst   rst_a    0        pwl(0 {SEARCH_VDDL} 1u {SEARCH_VDDL} 1.01u 0 2u 0 2.01u {SEARCH_VDDL})",
-    f"vst    start_a  0        pwl(0 0 {T_START:.6g} 0 {T_START + 10e-9:.6g} {SEARCH_VDDL} "
-    f"{T_START + 30e-6:.6g} {SEARCH_VDDL} {T_START + 30.01e-6:.6g} 0)",
-    "",
-    "* Trim logic. One threshold, so that no input is ever unknown, and output",
-    "* edges of a standard cell rather than slow ramps.",
-    "ain    [clk_a rst_a start_a cmp_out] [clk rst_n start cmp] tobits",
-    f".model tobits adc_bridge in_low={SEARCH_VDDL / 2} in_high={SEARCH_VDDL / 2} "
-    "rise_delay=1n fall_delay=1n",
-    "adut   [clk rst_n start cmp] [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] sar",
-    '.model sar d_cosim simulation="ivlng" sim_args=["trim_sar.vvp"]',
-    f"aout   [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] [sample_a cmpclk_a t4_a t3_a t2_a t1_a t0_a done_a] tovolts",
-    f".model tovolts dac_bridge out_low=0 out_high={SEARCH_VDDL} out_undef=0 "
-    "input_load=1e-15 t_rise=200p t_fall=200p",
-    "",
-]
-
-# Logic pins of the hold deck, idle
-IDLE_LINES = [
-    "* Logic outputs idle, the found code comes from fixed sources",
-    *[f"v{name:<6} {name:<8} 0        0" for name in
-      ("t4_a", "t3_a", "t2_a", "t1_a", "t0_a", "sample_a", "cmpclk_a")],
-    "",
-]
-
-
-def hold_control(temp):
-    lines = [
-        "save v(vout)",
-        f"option temp={temp}",
-        f"tran 100n {T_HOLD}",
-        f"meas tran vtrim avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
-        "set heldv = \"$&vtrim\"",
-        "",
-        "* Nominal code at the corner",
-    ]
-    lines += [f"alterparam hold{bit}=0" for bit in range(4, -1, -1)]
-    lines += [
-        "reset",
-        "save v(vout)",
-        f"option temp={temp}",
-        f"tran 100n {T_HOLD}",
-        f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
-        "echo held = $heldv",
-        "echo untrimmed = $&vraw",
-        ".endc",
-        ".end",
-    ]
-    return lines
-
-
-def deck(header, netlist, temp, vin, vddl, holds=None):
-    """Search deck, or with holds (the found bits) the deck of both hold runs.
-
-    The hold runs go to a second ngspice process without the co-simulator,
-    because its hand-over could stall at the reset between the runs.
-    """
+def deck(header, netlist, temp, vin, vddl):
     bits = " ".join(f"t{bit}_a" for bit in range(4, -1, -1))
-    search = holds is None
-    first = (f".param vin_set={SEARCH_VIN} vddl_set={SEARCH_VDDL} held=0" if search
-             else f".param vin_set={vin} vddl_set={vddl} held=1")
-    levels = [0] * 5 if search else holds
     lines = [
-        "* trim search at 27 C" if search else "* found and nominal code held at the corner",
+        "* trim search at 27 C, then the code held at the corner",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{TOP}"',
         "",
-        "* Run conditions",
-        first,
-        ".param " + " ".join(f"hold{bit}={levels[4 - bit]}" for bit in range(4, -1, -1)),
+        "* Run conditions, search first. The hold runs change them by alterparam",
+        "* and reset, which keeps the sample's draw and starts each operating",
+        "* point from the levels of its own supplies and pins.",
+        f".param vin_set={SEARCH_VIN} vddl_set={SEARCH_VDDL} held=0",
+        ".param " + " ".join(f"hold{bit}=0" for bit in range(4, -1, -1)),
         ".param rail={min(vin_set - 0.1, 2.8)}",
         "",
         "* Supplies and references",
@@ -196,9 +135,23 @@ def deck(header, netlist, temp, vin, vddl, holds=None):
         "resr   vesr     0        0.1",
         "iload  vout     0        1m",
         "",
-    ]
-    lines += LOGIC_LINES if search else IDLE_LINES
-    lines += [
+        "* Logic inputs: 40 kHz clock, reset and start",
+        f"vclk   clk_a    0        pulse(0 {SEARCH_VDDL} 5u 10n 10n 12.49u 25u)",
+        f"vrst   rst_a    0        pwl(0 {SEARCH_VDDL} 1u {SEARCH_VDDL} 1.01u 0 2u 0 2.01u {SEARCH_VDDL})",
+        f"vst    start_a  0        pwl(0 0 {T_START:.6g} 0 {T_START + 10e-9:.6g} {SEARCH_VDDL} "
+        f"{T_START + 30e-6:.6g} {SEARCH_VDDL} {T_START + 30.01e-6:.6g} 0)",
+        "",
+        "* Trim logic. One threshold, so that no input is ever unknown, and output",
+        "* edges of a standard cell rather than slow ramps.",
+        "ain    [clk_a rst_a start_a cmp_out] [clk rst_n start cmp] tobits",
+        f".model tobits adc_bridge in_low={SEARCH_VDDL / 2} in_high={SEARCH_VDDL / 2} "
+        "rise_delay=1n fall_delay=1n",
+        "adut   [clk rst_n start cmp] [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] sar",
+        '.model sar d_cosim simulation="ivlng" sim_args=["trim_sar.vvp"]',
+        f"aout   [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] [sample_a cmpclk_a {bits} done_a] tovolts",
+        f".model tovolts dac_bridge out_low=0 out_high={SEARCH_VDDL} out_undef=0 "
+        "input_load=1e-15 t_rise=200p t_fall=200p",
+        "",
         "* Flip-flop input of the trim logic on CMP_OUT",
         "xmcn   cmp_in   cmp_out  0        0        sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
         "xmcp   cmp_in   cmp_out  vddl     vddl     sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
@@ -239,10 +192,6 @@ def deck(header, netlist, temp, vin, vddl, holds=None):
         *logic_start(),
         "",
         ".control",
-    ]
-    if not search:
-        return "\n".join(lines + hold_control(temp)) + "\n"
-    lines += [
         "save v(vout) v(xdut.fb) v(sample) v(cmp_clk) v(xdut.fbn) v(target) v(cmp_out) "
         + " ".join(f"v(t{bit}_a)" for bit in range(4, -1, -1)),
         f"option temp={SEARCH_TEMP}",
@@ -251,9 +200,40 @@ def deck(header, netlist, temp, vin, vddl, holds=None):
         "wrdata search.txt v(vout) v(xdut.fb) v(sample) v(cmp_clk) v(xdut.fbn) v(target) v(cmp_out)",
     ]
     for bit in range(4, -1, -1):
-        lines.append(f"meas tran pin{bit} find v(t{bit}_a) at={T_SEARCH - 5e-6}")
+        lines += [
+            f"meas tran pin{bit} find v(t{bit}_a) at={T_SEARCH - 5e-6}",
+            f"let h{bit} = pin{bit} gt {SEARCH_VDDL / 2}",
+            f"set pin{bit}v = \"$&pin{bit}\"",
+            f"set h{bit}v = \"$&h{bit}\"",
+        ]
     lines += [
-        "echo pins = $&pin4 $&pin3 $&pin2 $&pin1 $&pin0",
+        "",
+        "* Found code at the corner",
+        f"alterparam vin_set={vin}",
+        f"alterparam vddl_set={vddl}",
+        "alterparam held=1",
+    ]
+    lines += [f"alterparam hold{bit}=$h{bit}v" for bit in range(4, -1, -1)]
+    lines += [
+        "reset",
+        "save v(vout)",
+        f"option temp={temp}",
+        f"tran 100n {T_HOLD}",
+        f"meas tran vtrim avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
+        "set heldv = \"$&vtrim\"",
+        "",
+        "* Nominal code at the corner",
+    ]
+    lines += [f"alterparam hold{bit}=0" for bit in range(4, -1, -1)]
+    lines += [
+        "reset",
+        "save v(vout)",
+        f"option temp={temp}",
+        f"tran 100n {T_HOLD}",
+        f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
+        "echo pins = $pin4v $pin3v $pin2v $pin1v $pin0v",
+        "echo held = $heldv",
+        "echo untrimmed = $&vraw",
         ".endc",
         ".end",
     ]
@@ -371,11 +351,10 @@ def cpu_ticks(pid):
     return int(fields[11]) + int(fields[12])
 
 
-def simulate(folder, name):
+def simulate(folder):
     """Return (exit code, output), or (None, output) when ngspice stalled."""
-    with open(folder / f"{name}.out", "w+") as out:
-        run = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                               stderr=subprocess.STDOUT)
+    with open(folder / "ngspice.out", "w+") as out:
+        run = subprocess.Popen(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         last, idle = -1, 0
         while run.poll() is None:
             time.sleep(POLL_S)
@@ -398,27 +377,6 @@ def simulate(folder, name):
 # Run
 # ----------------------------------------------------------------------------
 
-def run_deck(folder, name):
-    for attempt in range(1, ATTEMPTS + 1):
-        returncode, text = simulate(folder, name)
-        if returncode is not None:
-            break
-        print(f"trim: ngspice stalled in the Icarus hand-over, attempt {attempt} of {ATTEMPTS}",
-              file=sys.stderr)
-    else:
-        raise TrimError(f"ngspice stalled in the Icarus hand-over in all {ATTEMPTS} attempts")
-    (folder / f"{name}.log").write_text(text)
-    if returncode != 0:
-        raise TrimError(f"ngspice exited with {returncode}; see {name}.log")
-    return text
-
-
-def check_hold_log(text):
-    for line in text.splitlines():
-        if ERROR.search(line) and not any(warning in line for warning in RESTART_WARNINGS):
-            raise TrimError(f"ngspice: {line.strip()}")
-
-
 def main():
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     folder = Path(setting("SIGNOFF_DIR"))
@@ -426,22 +384,24 @@ def main():
 
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_sar.vvp"), str(SAR_SOURCE)], check=True)
     (folder / "trim.sp").write_text(deck(header, netlist, temp, vin, vddl))
-    for stale in ("search.txt", "hold.sp"):
+    for stale in ("search.txt",):
         (folder / stale).unlink(missing_ok=True)
-    text = run_deck(folder, "trim")
+    for attempt in range(1, ATTEMPTS + 1):
+        returncode, text = simulate(folder)
+        if returncode is not None:
+            break
+        print(f"trim: ngspice stalled in the Icarus hand-over, attempt {attempt} of {ATTEMPTS}",
+              file=sys.stderr)
+    else:
+        raise TrimError(f"ngspice stalled in the Icarus hand-over in all {ATTEMPTS} attempts")
+    (folder / "trim.log").write_text(text)
+    if returncode != 0:
+        raise TrimError(f"ngspice exited with {returncode}; see trim.log")
     check_log(text)
+
     pins = echoed(text, "pins")
-    if len(pins) != 5:
-        raise TrimError(f"ngspice printed {len(pins)} pins, 5 expected")
-    holds = [int(level > SEARCH_VDDL / 2) for level in pins]
-
-    (folder / "hold.sp").write_text(deck(header, netlist, temp, vin, vddl, holds))
-    hold_text = run_deck(folder, "hold")
-    check_hold_log(hold_text)
-    text += hold_text
-
     held, raw = echoed(text, "held")[0], echoed(text, "untrimmed")[0]
-    bits = holds
+    bits = [int(level > SEARCH_VDDL / 2) for level in pins]
     code = sum(bit << (4 - place) for place, bit in enumerate(bits))
     code -= 32 * bits[0]
 

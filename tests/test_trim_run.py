@@ -33,7 +33,7 @@ def fake_ngspice(tools, body):
 def test_finished_run_keeps_its_output_and_code(trim, tmp_path):
     module, tools = trim
     fake_ngspice(tools, "echo search done; echo held = 1.2; exit 3")
-    code, text = module.simulate(tmp_path, "trim")
+    code, text = module.simulate(tmp_path)
     assert code == 3
     assert "held = 1.2" in text
 
@@ -41,7 +41,7 @@ def test_finished_run_keeps_its_output_and_code(trim, tmp_path):
 def test_run_without_cpu_time_is_a_stall(trim, tmp_path):
     module, tools = trim
     fake_ngspice(tools, "echo search done; exec sleep 30")
-    code, text = module.simulate(tmp_path, "trim")
+    code, text = module.simulate(tmp_path)
     assert code is None
     assert "search done" in text
 
@@ -49,5 +49,5 @@ def test_run_without_cpu_time_is_a_stall(trim, tmp_path):
 def test_busy_run_is_not_a_stall(trim, tmp_path):
     module, tools = trim
     fake_ngspice(tools, "end=$((SECONDS + 3)); while [ $SECONDS -lt $end ]; do :; done; exit 0")
-    code, _ = module.simulate(tmp_path, "trim")
+    code, _ = module.simulate(tmp_path)
     assert code == 0
