@@ -293,10 +293,12 @@ following cases are written down.
   include, set for a load of a few milliamperes and a gate 0.8 V below VIN,
   are far from the solution. The first run of these crossings, before the
   cascodes and the new ladder, converged there. In hand reruns of the
-  quiescent deck as an operating point alone, the point converged with the
-  start values of the cascode sources left out, with and without the rail
-  started 0.23 V below VIN. Reruns with the cascode bias started 0.3 V below
-  VIN and with VG started 1.2 V below VIN were stopped unfinished. The
+  quiescent deck as an operating point alone, the point converged in two
+  cases: with the start values of the cascode sources and the mirror nodes
+  left out, and with all eight new start values left out and the rail
+  started 0.23 V below VIN. Reruns with all eight left out at the present
+  rail start, with the cascode bias started 0.3 V below VIN and with VG
+  started 1.2 V below VIN were stopped unfinished. The
   transient was not rerun and the shared start include was not changed, so
   the case is listed in ``signoff/pending``.
 - ff_hot, 1.2 V range: the output error is 1.79 %. This meets the 3 % row of
