@@ -1,7 +1,6 @@
 * loadstep.sp    10 uA to 20 mA load step and release
 .include benches/fixture.inc
 .include benches/start.inc
-.param esr=0.2
 
 * Electronic load, 1 V per A, which stops sinking below about 50 mV.
 * 100 ns edges, 300 us at 20 mA.
