@@ -12,6 +12,7 @@ SIM         := signoff sim $(CONFIG)
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE        := ecm_buffer abl_mirror
 PYTHON_EXE  ?= /opt/eda/bin/python3
+VLNGGEN     := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 .PHONY: all netlist sar synth cosim typ corners stab trim seed sense blocks core gds layout model rules test clean
 .PHONY: crossings stress trim32
@@ -30,17 +31,32 @@ build/xschem/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-sar: build/sar/trim_sar.vvp
+sar: build/sar/trim_sar.vvp build/sar/trim_sar_cosim.so
 
 build/sar/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p build/sar
 	iverilog -g2012 -o $@ $<
 
+# vlnggen names the library after its first .v argument, so the wrapper goes
+# in as a .v copy (Verilator reads it as SystemVerilog). It exits 0 when
+# Verilator or the compiler fails, so only a fresh library counts. Every
+# optimisation level is set to -O1 and the flags of the environment are
+# dropped, because gcc 12 miscompiles under -march=native on some hosts.
+build/sar/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+	@mkdir -p build/sar
+	@rm -rf $@ build/sar/trim_sar_cosim.v build/sar/trim_sar_cosim_obj_dir
+	cp rtl/trim_sar_cosim.sv build/sar/trim_sar_cosim.v
+	cd build/sar && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS \
+	    ngspice -b $(VLNGGEN) -- --build-jobs 1 --top-module trim_sar_cosim \
+	    -MAKEFLAGS OPT_FAST=-O1 -MAKEFLAGS OPT_SLOW=-O1 -MAKEFLAGS OPT_GLOBAL=-O1 \
+	    trim_sar_cosim.v $(CURDIR)/rtl/trim_sar.sv >vlnggen.log 2>&1
+	@test -s $@ || { cat build/sar/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
 synth:
 	yosys -q -p 'read_slang rtl/trim_sar.sv; synth -top trim_sar; select -assert-none t:$$_DLATCH*'
 
-# ngspice lowers the case of a path in sim_args, so the deck runs beside the .vvp
-cosim: sar
+# The deck loads the library from the folder it runs in
+cosim: build/sar/trim_sar_cosim.so
 	cd build/sar && timeout 600 ngspice -b $(CURDIR)/tests/sar_cosim.sp
 
 # ----------------------------------------------------------------------------

@@ -5,13 +5,15 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT         = Path(__file__).resolve().parents[1]
-SAR_SOURCE   = ROOT / "rtl" / "trim_sar.sv"
+SAR_SOURCES  = (ROOT / "rtl" / "trim_sar.sv", ROOT / "rtl" / "trim_sar_cosim.sv")
+SAR_LIBRARY  = ROOT / "build" / "sar" / "trim_sar_cosim.so"
 TOP          = ROOT / "spice" / "belay_rail.spice"
 
 SEARCH_TEMP  = 27.0
@@ -28,13 +30,10 @@ ROUTE_LOAD   = "20f"
 MOTION_SPAN  = 5e-6
 KICK_SPAN    = 2e-6
 
-# Icarus runs only in the first analysis of a process. Later analyses warn
-# that the co-simulator is gone; the hold runs drive every logic pin from
-# fixed sources, so these two lines, and only after the search, are expected.
-RESTART_WARNINGS = (
-    "mismatched XSPICE/co-simulator input counts",
-    "mismatched XSPICE/co-simulator output counts",
-)
+# code[4] is high before reset, and d_cosim puts out that first change at the
+# first time point, later than its delay, with a warning at logic time 0. The
+# warning is expected once in every analysis and is harmless.
+POWER_UP = re.compile(r"Message: WARNING: output scheduled with impossible delay \(\S+\) at \S+/0\.$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|Message: |no such vector|"
                    r"Unable to open|^Undefined parameter|failed!|solution failed")
@@ -146,8 +145,11 @@ def deck(header, netlist, temp, vin, vddl):
         "ain    [clk_a rst_a start_a cmp_out] [clk rst_n start cmp] tobits",
         f".model tobits adc_bridge in_low={SEARCH_VDDL / 2} in_high={SEARCH_VDDL / 2} "
         "rise_delay=1n fall_delay=1n",
+        "",
+        "* Verilator steps the logic in ngspice's own thread. Each bracket lists",
+        "* its vector of trim_sar_cosim MSB first.",
         "adut   [clk rst_n start cmp] [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] sar",
-        '.model sar d_cosim simulation="ivlng" sim_args=["trim_sar.vvp"]',
+        f'.model sar d_cosim simulation="./{SAR_LIBRARY.name}" delay=1n',
         f"aout   [sample_d cmp_clk_d c4 c3 c2 c1 c0 done] [sample_a cmpclk_a {bits} done_a] tovolts",
         f".model tovolts dac_bridge out_low=0 out_high={SEARCH_VDDL} out_undef=0 "
         "input_load=1e-15 t_rise=200p t_fall=200p",
@@ -249,11 +251,8 @@ def check_log(text):
     for line in text.splitlines():
         if line.strip() == "search done":
             search_done = True
-        if not ERROR.search(line):
-            continue
-        if search_done and any(warning in line for warning in RESTART_WARNINGS):
-            continue
-        raise TrimError(f"ngspice: {line.strip()}")
+        if ERROR.search(line) and not POWER_UP.search(line.strip()):
+            raise TrimError(f"ngspice: {line.strip()}")
     if not search_done:
         raise TrimError("ngspice never finished the search run")
 
@@ -334,14 +333,11 @@ def decisions(rows):
 
 
 # ----------------------------------------------------------------------------
-# ngspice run, restarted when the Icarus hand-over deadlocks
+# ngspice run under a stall guard
 # ----------------------------------------------------------------------------
 
-# The ivlng shim of ngspice 45 can lose a wake-up between its two threads,
-# after which both wait for ever with no CPU time spent. The sample is then
-# run again from the start: the deck and its seed are the same, so the
-# figures are those that the first run would have given.
-ATTEMPTS    = 6
+# A run that spends no CPU time for a minute has stalled, and fails the
+# sample at once rather than waiting for the bench's time-out.
 STALL_POLLS = 12
 POLL_S      = 5
 
@@ -382,19 +378,21 @@ def main():
     folder = Path(setting("SIGNOFF_DIR"))
     temp, vin, vddl = (float(setting(name)) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL"))
 
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_sar.vvp"), str(SAR_SOURCE)], check=True)
+    # The run folder gets its own copy, so that its deck can be rerun by hand
+    if not SAR_LIBRARY.is_file():
+        raise TrimError(f"{SAR_LIBRARY.relative_to(ROOT)} is missing; run make sar")
+    built = SAR_LIBRARY.stat().st_mtime
+    for source in SAR_SOURCES:
+        if source.stat().st_mtime > built:
+            raise TrimError(f"{SAR_LIBRARY.relative_to(ROOT)} is older than {source.name}; run make sar")
+    shutil.copyfile(SAR_LIBRARY, folder / SAR_LIBRARY.name)
+
     (folder / "trim.sp").write_text(deck(header, netlist, temp, vin, vddl))
-    for stale in ("search.txt",):
-        (folder / stale).unlink(missing_ok=True)
-    for attempt in range(1, ATTEMPTS + 1):
-        returncode, text = simulate(folder)
-        if returncode is not None:
-            break
-        print(f"trim: ngspice stalled in the Icarus hand-over, attempt {attempt} of {ATTEMPTS}",
-              file=sys.stderr)
-    else:
-        raise TrimError(f"ngspice stalled in the Icarus hand-over in all {ATTEMPTS} attempts")
+    (folder / "search.txt").unlink(missing_ok=True)
+    returncode, text = simulate(folder)
     (folder / "trim.log").write_text(text)
+    if returncode is None:
+        raise TrimError(f"ngspice stalled: no CPU time for {STALL_POLLS * POLL_S} s; see trim.log")
     if returncode != 0:
         raise TrimError(f"ngspice exited with {returncode}; see trim.log")
     check_log(text)

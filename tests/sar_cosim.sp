@@ -1,6 +1,6 @@
 * trim_sar search against an ideal comparator
 * ----------------------------------------------------------------------------
-* sar_cosim.sp    trim_sar co-simulated with Icarus, six target codes
+* sar_cosim.sp    trim_sar co-simulated in Verilator, six target codes
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -25,20 +25,21 @@
 * ----------------------------------------------------------------------------
 
 Vclk    clk_a   0 PULSE(0 1 12.5u 10n 10n {12.5u - 10n} 25u)
-* reset falls after the start, so that Icarus sees the asynchronous edge
+* reset falls after the start, so that the logic sees the asynchronous edge
 Vrst    rst_a   0 PWL(0 1 1u 1 {1u + 10n} 0 30u 0 {30u + 10n} 1)
 Vstart  start_a 0 PULSE(0 1 {tfirst} 10n 10n 30u {tsearch})
 
 * ----------------------------------------------------------------------------
 * Trim logic
 * ----------------------------------------------------------------------------
-* The compiled logic is read as trim_sar.vvp from the folder ngspice runs in.
+* The Verilator library of trim_sar_cosim is read from the folder ngspice runs
+* in. Each bracket lists its vector MSB first (see the wrapper).
 
 abridge [clk_a rst_a start_a] [clk rst_n start] tobits
 .model tobits adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 
 asar [clk rst_n start cmp] [sample cmp_clk code4 code3 code2 code1 code0 done] sar
-.model sar d_cosim(simulation="ivlng" sim_args=["trim_sar.vvp"] delay=1e-12)
+.model sar d_cosim(simulation="./trim_sar_cosim.so" delay=1e-12)
 
 aout [sample cmp_clk code4 code3 code2 code1 code0 done]
 +    [sample_a cmp_clk_a code4_a code3_a code2_a code1_a code0_a done_a] tovolts

@@ -51,3 +51,37 @@ def test_busy_run_is_not_a_stall(trim, tmp_path):
     fake_ngspice(tools, "end=$((SECONDS + 3)); while [ $SECONDS -lt $end ]; do :; done; exit 0")
     code, _ = module.simulate(tmp_path)
     assert code == 0
+
+
+@pytest.fixture
+def bench(trim, monkeypatch, tmp_path):
+    module, tools = trim
+    folder = tmp_path / "run"
+    folder.mkdir()
+    library = tmp_path / "trim_sar_cosim.so"
+    library.write_text("")
+    monkeypatch.setattr(module, "SAR_LIBRARY", library)
+    monkeypatch.setattr(module, "ROOT", tmp_path)
+    monkeypatch.setattr(module, "SAR_SOURCES", ())
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(folder)), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_VDDL", "1.2")):
+        monkeypatch.setenv(name, value)
+    return module, tools, folder
+
+
+def test_stall_fails_the_sample_after_one_run(bench, tmp_path):
+    module, tools, folder = bench
+    fake_ngspice(tools, f"echo run >> {tmp_path}/runs; echo search done; exec sleep 30")
+    with pytest.raises(module.TrimError, match="stalled"):
+        module.main()
+    assert (tmp_path / "runs").read_text() == "run\n"
+    assert "search done" in (folder / "trim.log").read_text()
+
+
+def test_missing_library_fails(bench):
+    module, tools, _ = bench
+    module.SAR_LIBRARY.unlink()
+    fake_ngspice(tools, "exit 0")
+    with pytest.raises(module.TrimError, match="make sar"):
+        module.main()
