@@ -25,10 +25,16 @@ FBN_UNIT     = 333
 T_PRIME      = 10e-6
 T_START      = 20e-6
 T_SEARCH     = 420e-6
-T_HOLD       = 300e-6
+T_HOLD       = 100e-6
 ROUTE_LOAD   = "20f"
 MOTION_SPAN  = 5e-6
 KICK_SPAN    = 2e-6
+
+# Longest time steps. Between events the search needs no 100 ns steps, and a
+# hold run is static once SAMPLE has fallen: every hold run settled within
+# 2 uV by 20 us.
+STEP_SEARCH  = 500e-9
+STEP_HOLD    = 1e-6
 
 # code[4] is high before reset, and d_cosim puts out that first change at the
 # first time point, later than its delay, with a warning at logic time 0. The
@@ -197,7 +203,7 @@ def deck(header, netlist, temp, vin, vddl):
         "save v(vout) v(xdut.fb) v(sample) v(cmp_clk) v(xdut.fbn) v(target) v(cmp_out) "
         + " ".join(f"v(t{bit}_a)" for bit in range(4, -1, -1)),
         f"option temp={SEARCH_TEMP}",
-        f"tran 100n {T_SEARCH}",
+        f"tran 100n {T_SEARCH} 0 {STEP_SEARCH}",
         "echo search done",
         "wrdata search.txt v(vout) v(xdut.fb) v(sample) v(cmp_clk) v(xdut.fbn) v(target) v(cmp_out)",
     ]
@@ -220,7 +226,7 @@ def deck(header, netlist, temp, vin, vddl):
         "reset",
         "save v(vout)",
         f"option temp={temp}",
-        f"tran 100n {T_HOLD}",
+        f"tran {STEP_HOLD} {T_HOLD}",
         f"meas tran vtrim avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
         "set heldv = \"$&vtrim\"",
         "",
@@ -231,7 +237,7 @@ def deck(header, netlist, temp, vin, vddl):
         "reset",
         "save v(vout)",
         f"option temp={temp}",
-        f"tran 100n {T_HOLD}",
+        f"tran {STEP_HOLD} {T_HOLD}",
         f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
         "echo pins = $pin4v $pin3v $pin2v $pin1v $pin0v",
         "echo held = $heldv",
