@@ -31,14 +31,14 @@ MOTION_SPAN  = 5e-6
 KICK_SPAN    = 2e-6
 
 # Longest time steps. Between events the search needs no 100 ns steps, and a
-# hold run is static once SAMPLE has fallen: every hold run settled within
-# 2 uV by 20 us.
+# hold run is static once SAMPLE has fallen. With 100 ns steps, every hold run
+# at typ, slow and fast settled within 2 uV by 20 us.
 STEP_SEARCH  = 500e-9
 STEP_HOLD    = 1e-6
 
-# code[4] is high before reset, and d_cosim puts out that first change at the
-# first time point, later than its delay, with a warning at logic time 0. The
-# warning is expected once in every analysis and is harmless.
+# Verilator starts the flip-flops at zero, so code[4] is high until the reset
+# pulse at 1 us. d_cosim puts out that first change at the first time point,
+# later than its delay, and warns at logic time 0 in every analysis.
 POWER_UP = re.compile(r"Message: WARNING: output scheduled with impossible delay \(\S+\) at \S+/0\.$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|Message: |no such vector|"
@@ -384,13 +384,15 @@ def main():
     folder = Path(setting("SIGNOFF_DIR"))
     temp, vin, vddl = (float(setting(name)) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL"))
 
-    # The run folder gets its own copy, so that its deck can be rerun by hand
+    # Logic library from make sar
     if not SAR_LIBRARY.is_file():
         raise TrimError(f"{SAR_LIBRARY.relative_to(ROOT)} is missing; run make sar")
     built = SAR_LIBRARY.stat().st_mtime
     for source in SAR_SOURCES:
         if source.stat().st_mtime > built:
             raise TrimError(f"{SAR_LIBRARY.relative_to(ROOT)} is older than {source.name}; run make sar")
+
+    # The run folder gets its own copy, so that its deck can be rerun by hand
     shutil.copyfile(SAR_LIBRARY, folder / SAR_LIBRARY.name)
 
     (folder / "trim.sp").write_text(deck(header, netlist, temp, vin, vddl))
