@@ -7,19 +7,16 @@ import argparse
 import sys
 
 UNITS     = 666
-NOMINAL   = 333
-TREE_BASE = {"tree12": 348, "tree18": 237}   # tap of the first level-0 leaf
-LEVELS    = 4                                 # code[0..3]; code[4] is inverted
-RAIL      = "{min(vdd - 0.1, 2.8)}"           # clamped local rail of fb_ladder
+TAPS      = (*range(206, 238), *range(317, 380))   # string nodes below the top run
+FBN       = 332.5                                   # half a unit below tap[333]
+TREE_BASE = {"tree12": 348, "tree18": 237}          # tap of the first level-0 leaf
+LEVELS    = 4                                       # code[0..3]; code[4] is inverted
+RAIL      = "{min(vdd - 0.1, 2.8)}"                 # clamped local rail of fb_ladder
 
 # Comparator with SAMPLE and CMP_CLK low: tracking off, latch reset high
 CMP_HIGH = ("clkb", "evalb", "outa", "outb", "q", "sampb", "sampd", "seta", "setb",
             "sidea", "sideb", "slowb", "slowe", "tail", "trackb")
 CMP_LOW  = ("clki", "clkr", "evmid", "outab", "outbb", "qb", "samp", "slowd", "track", "srmidb")
-
-
-def tap_node(prefix, tap):
-    return f"{prefix}fbn" if tap == NOMINAL else f"{prefix}xfb.tap[{tap}]"
 
 
 def tree_taps(base):
@@ -40,8 +37,9 @@ def tree_taps(base):
 def nodesets(prefix, name):
     sets = [(f"v(vout)", "{vnom}"), (f"v({prefix}fb)", 0.6),
             (f"v({prefix}xcmp.holdp)", 0.6), (f"v({prefix}xcmp.holdn)", 0.6)]
-    for tap in range(1, UNITS):
-        sets.append((f"v({tap_node(prefix, tap)})", f"{{vnom*{tap}/{UNITS}}}"))
+    for tap in TAPS:
+        sets.append((f"v({prefix}xfb.tap[{tap}])", f"{{vnom*{tap}/{UNITS}}}"))
+    sets.append((f"v({prefix}fbn)", f"{{vnom*{FBN}/{UNITS}}}"))
     for tree, base in TREE_BASE.items():
         for (level, node), tap in tree_taps(base).items():
             where = f"{tree}_{level}" if node is None else f"{tree}_{level}[{node}]"

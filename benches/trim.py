@@ -19,7 +19,7 @@ SEARCH_VIN   = 3.3
 SEARCH_VDDL  = 1.2
 VNOM         = 1.2
 STRING_UNITS = 666
-FBN_UNIT     = 333
+FBN_UNIT     = 332.5
 T_PRIME      = 10e-6
 T_START      = 20e-6
 T_SEARCH     = 420e-6
@@ -61,8 +61,9 @@ def nodesets(pairs):
 
 
 def string_start():
-    pairs = [(f"xdut.xfb.tap[{unit}]" if unit != FBN_UNIT else "xdut.fbn", f"{VNOM * unit / STRING_UNITS:.6f}")
-             for unit in range(1, STRING_UNITS)]
+    taps = (*range(206, 238), *range(317, 380))   # string nodes below the top run
+    pairs = [(f"xdut.xfb.tap[{tap}]", f"{VNOM * tap / STRING_UNITS:.6f}") for tap in taps]
+    pairs.append(("xdut.fbn", f"{VNOM * FBN_UNIT / STRING_UNITS:.6f}"))
     return nodesets([("vout", VNOM), ("xdut.fb", 0.6), *pairs])
 
 

@@ -20,10 +20,18 @@ def test_include_is_current(prefix, name):
 
 def test_taps_follow_the_ideal_ratio():
     text = (ROOT / "benches" / "start.inc").read_text()
-    assert ".nodeset v(xdut.xfb.tap[1])={vnom*1/666}" in text
-    assert ".nodeset v(xdut.fbn)={vnom*333/666}" in text
-    assert ".nodeset v(xdut.xfb.tap[665])={vnom*665/666}" in text
-    assert "tap[333]" not in text and "tap[666]" not in text
+    assert ".nodeset v(xdut.xfb.tap[206])={vnom*206/666}" in text
+    assert ".nodeset v(xdut.fbn)={vnom*332.5/666}" in text
+    assert ".nodeset v(xdut.xfb.tap[333])={vnom*333/666}" in text
+    assert ".nodeset v(xdut.xfb.tap[379])={vnom*379/666}" in text
+
+
+def test_only_drawn_string_nodes_start():
+    text = (ROOT / "benches" / "start.inc").read_text()
+    netlist = (ROOT / "xschem" / "fb_ladder.sch").read_text()
+    assert "tap[205]" not in text and "tap[238]" not in text
+    assert "tap[316]" not in text and "tap[380]" not in text
+    assert "lab=tap[379]}" in netlist and "lab=tap[206]}" in netlist
 
 
 def test_selector_nodes_follow_the_idle_code():

@@ -23,13 +23,43 @@ C {ipin.sym} -800 -960 0 0 {name=p12 lab=TRIM[0]}
 L 4 -100 -1560 3800 -1560 {}
 T {String and feed-forward capacitor} -100 -1600 0 0 0.4 0.4 {}
 L 4 -100 -1540 3800 -1540 {}
-C {sg13g2_pr/rhigh.sym} 0 -1300 0 0 {name=RS[666:1] w=2u l=3.27u model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -1330 0 1 {name=lRS_p sig_type=std_logic lab=VOUT,tap[665:334],FBN,tap[332:1]}
-C {lab_pin.sym} 0 -1270 0 1 {name=lRS_m sig_type=std_logic lab=tap[665:334],FBN,tap[332:1],GND}
-T {666 equal units, 2.4 kOhm each.
-Unlike geometries would shift the ratio
-under the kit's mismatch mean.
-tap[k] sits k units above GND.} -80 -1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1600 -1300 0 0 {name=RTOP w=2u l=970.79u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -1300 0 0 {name=RMID w=2u l=270.52u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3400 -1300 0 0 {name=RBOT w=2u l=696.775u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -1330 0 1 {name=lRTOP_p sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1600 -1270 0 1 {name=lRTOP_m sig_type=std_logic lab=tap[379]}
+C {lab_pin.sym} 2800 -1330 0 1 {name=lRMID_p sig_type=std_logic lab=tap[317]}
+C {lab_pin.sym} 2800 -1270 0 1 {name=lRMID_m sig_type=std_logic lab=tap[237]}
+C {lab_pin.sym} 3400 -1330 0 1 {name=lRBOT_p sig_type=std_logic lab=tap[206]}
+C {lab_pin.sym} 3400 -1270 0 1 {name=lRBOT_m sig_type=std_logic lab=GND}
+T {Merged runs of 287, 80 and 206 units. Each is
+0.113u per merged joint longer than its units,
+the length of one pair of heads (80 Ohm), so that
+it matches them at typ. The kit's PCell allows 1 mm.} 1580 -1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1900 -1300 0 0 {name=RS[379:334] w=2u l=3.27u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -1330 0 1 {name=lRSU_p sig_type=std_logic lab=tap[379:334]}
+C {lab_pin.sym} 1900 -1270 0 1 {name=lRSU_m sig_type=std_logic lab=tap[378:333]}
+C {sg13g2_pr/rhigh.sym} 2200 -1300 0 0 {name=RHALF[1:0] w=2u l=1.635u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -1330 0 1 {name=lRHALF_p sig_type=std_logic lab=tap[333],FBN}
+C {lab_pin.sym} 2200 -1270 0 1 {name=lRHALF_m sig_type=std_logic lab=FBN,tap[332]}
+T {FBN half a unit below the middle. The
+search keeps the highest code whose output
+is below the comparator's threshold, so the
+threshold sits half a step above 1.2 V and
+the kept code is the one nearest 1.2 V.} 2180 -1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2500 -1300 0 0 {name=RS[332:318] w=2u l=3.27u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 -1330 0 1 {name=lRSL_p sig_type=std_logic lab=tap[332:318]}
+C {lab_pin.sym} 2500 -1270 0 1 {name=lRSL_m sig_type=std_logic lab=tap[331:317]}
+C {sg13g2_pr/rhigh.sym} 3100 -1300 0 0 {name=RS[237:207] w=2u l=3.27u model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3100 -1330 0 1 {name=lRSR_p sig_type=std_logic lab=tap[237:207]}
+C {lab_pin.sym} 3100 -1270 0 1 {name=lRSR_m sig_type=std_logic lab=tap[236:206]}
+T {tap[k] sits k units above GND. Units of
+2.4 kOhm only where a selector picks a tap,
+and 31 more above the 1.2 V window, so that
+FBN has equal unit and merged lengths on
+both sides. The kit's mismatch draws have a
+mean of one sigma, which raises a unit more
+than a long device.} 2780 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CFF model=cap_cmim w=54.5u l=54.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1330 0 1 {name=lCFF_p sig_type=std_logic lab=FB}
 C {lab_pin.sym} 300 -1270 0 1 {name=lCFF_m sig_type=std_logic lab=VOUT}
@@ -54,7 +84,7 @@ L 4 -100 -1060 3800 -1060 {}
 T {Tap selector, 1.2 V range: FB = tap(332 - code)} -100 -1100 0 0 0.4 0.4 {}
 T {The untrimmed taps sit one unit below a third and a half of the string. The
 amplifier needs -0.3 % to -1.8 % of offset from 10 uA to 20 mA, so the raised output
-centres that window. FBN stays at exactly half, so the trim still targets 1.2 V.} 1800 -1120 0 0 0.25 0.25 {}
+centres that window. FBN is a separate node half a unit below tap[333].} 1800 -1120 0 0 0.25 0.25 {}
 L 4 -100 -1040 3800 -1040 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -900 0 0 {name=MA0L[0:15] l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 1 {name=lMA0L_d sig_type=std_logic lab=tree12_0[0:15]}
@@ -64,7 +94,7 @@ C {lab_pin.sym} 20 -900 0 1 {name=lMA0L_b sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -900 0 0 {name=MA0H[0:15] l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -930 0 1 {name=lMA0H_d sig_type=std_logic lab=tree12_0[0:15]}
 C {lab_pin.sym} 380 -900 0 0 {name=lMA0H_g sig_type=std_logic lab=code[0]}
-C {lab_pin.sym} 420 -870 0 1 {name=lMA0H_s sig_type=std_logic lab=tap[347:335:2],FBN,tap[331:317:2]}
+C {lab_pin.sym} 420 -870 0 1 {name=lMA0H_s sig_type=std_logic lab=tap[347:317:2]}
 C {lab_pin.sym} 420 -900 0 1 {name=lMA0H_b sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -900 0 0 {name=MA1L[0:7] l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -930 0 1 {name=lMA1L_d sig_type=std_logic lab=tree12_1[0:7]}

@@ -74,8 +74,8 @@ cfbn     fbn       0         20f
 .option vntol=1e-9 trtol=1 chgtol=1e-16
 
 * The DC solution needs a start near the string's own voltages
-.nodeset v(xdut.tap[111])=0.2 v(xdut.tap[222])=0.4 v(xdut.tap[444])=0.8
-.nodeset v(xdut.tap[555])=1.0 v(fb)=0.6
+.nodeset v(xdut.tap[206])=0.371 v(xdut.tap[237])=0.427 v(xdut.tap[317])=0.571
+.nodeset v(xdut.tap[379])=0.683 v(fbn)=0.599 v(fb)=0.6
 
 * Latches start wrong: bits 5, 3, 1 set, bits 4, 2, 0 with both nodes low
 .param preset = {min(vdd - 0.1, 2.8)}
@@ -99,7 +99,7 @@ tran 0.1u 2180u 0 1u
 meas tran fb_absent find v(fb) at=90u
 meas tran fbn_absent find v(fbn) at=90u
 let forced_ok = 0
-if abs(fb_absent - fbn_absent*332/333) < 0.3m
+if abs(fb_absent - fbn_absent*332/332.5) < 0.3m
   let forced_ok = 1
 end
 
