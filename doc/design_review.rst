@@ -274,3 +274,75 @@ before the core was drawn. The findings are listed in the following table.
      - The replica and tail currents are read through 0 V sources on the
        ISENSE and TAIL nets.
      - The ``sense`` bench on the extracted core.
+
+6. Review of the drawn core
+===========================
+
+The third delivery (drawn core, corners and mismatch) was reviewed from its
+CI run on a clean clone, with the stab, loadstep and trim run folders read
+point by point and the worst cases rerun by hand. The findings are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-11
+     - Slow corner, 20 mA, both ranges and ESR extremes: the bias loop never
+       reaches 0 dB, so its phase margin read 180 degrees, but its gain
+       margin was 1.9 to 2.4 dB at 4.2 to 4.7 MHz (1.77 to 2.04 dB in four
+       mismatch samples).
+     - high
+     - BIAS_FIX
+     - The rows ``gain_margin_bias`` (both loads, ranges and ESR extremes at
+       the three corners) and ``gain_margin_bias_samples`` (8 mismatch
+       samples at 20 mA, 200 mOhm, 1.2 V range, three corners). The stab
+       bench prints the gain margin and the least distance from -1 of both
+       loops, with known-answer tests in ``tests/test_margin.py``.
+   * - RV-12
+     - ``peak_bias_gain`` ran at 20 mOhm only, where the peak is lower than
+       at 200 mOhm at every corner, and in no mismatch sample.
+     - medium
+     - The row runs at both ESR extremes, and its sample row reads the same
+       runs as ``gain_margin_bias_samples``. The configuration's comment was
+       corrected.
+     - ``peak_bias_gain`` and ``peak_bias_gain_samples``.
+   * - RV-13
+     - The load step fixed the ESR at 200 mOhm. At 20 mOhm the fast 1.8 V
+       point read 42.1 mV against 40.0 mV.
+     - medium
+     - The locked undershoot row runs at 20 and 200 mOhm, and the load-step
+       deck takes the ESR from signoff.
+     - ``undershoot`` at both ESR extremes, three corners.
+   * - RV-14
+     - Most trim samples stalled at least once in the Icarus hand-over of
+       d_cosim, each costing a minute and a rerun, and CI ran past its time.
+     - high
+     - trim_sar runs as a Verilator library through ngspice's d_cosim shim
+       (``vlnggen``), with one input and one output vector, in the
+       simulator's own thread. A stalled sample fails without a rerun. The
+       search's longest step is 500 ns, and the hold runs are 100 us long.
+     - ``trimmed_error`` in CI with no rerun in the bench, the cosim test
+       ``tests/sar_cosim.sp`` and the bit-order test in
+       ``tests/test_sar.py``.
+   * - RV-15
+     - ff_hot, 1.8 V range: the quiescent and loadstep decks found no
+       operating point, and the start includes held 849 nodesets for a
+       string of 666 units of which 63 nodes are used.
+     - medium
+     - STRING_FIX
+     - Every CI run and every run of ``make crossings`` with a value. The
+       ladder's block bench records the ratio error before and after.
+   * - RV-16
+     - The search truncated. Every sample ended 0 to 1 step below its kept
+       trial.
+     - low
+     - FBN is placed half a unit below its tap (two half units), so the
+       threshold sits half a step above the target and the search keeps
+       the nearest code.
+     - ``trimmed_error`` with the signed error of each sample printed.

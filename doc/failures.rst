@@ -620,4 +620,78 @@ each time (``search.txt`` reaches 420 us), so the stall falls between the
 search and the hold runs, while the co-simulator is still loaded. The same
 sample completed in the full sign-off run of the same day. Running the hold
 runs in a second ngspice process without the d_cosim instance would take
-the hand-over out of that step. This is not mended yet.
+the hand-over out of that step. It was mended instead by moving the logic to
+Verilator (note 3.1).
+
+3. Bias loop, co-simulation and string
+======================================
+
+The failures below were met while the bias loop was damped, the search
+logic was moved to Verilator and the feedback string was redrawn. Figures
+are from one-corner runs of ``signoff sim`` unless a run is named.
+
+3.1 Trim samples stalled in the Icarus hand-over
+------------------------------------------------
+
+The timing run before the change (typical corner, two samples, seed 1,
+``-j 2``) stalled sample 10001 once in the Icarus hand-over of d_cosim and
+took 7 min 57 s. trim_sar now runs as a Verilator library loaded by d_cosim
+(``vlnggen``), which is stepped in the simulator's own thread. The bench no
+longer reruns a sample. It fails one that gets no CPU time for 60 s. None of
+the 20 Verilator samples run while the change was made (typ 12, slow 4,
+fast 4) stalled.
+
+3.2 Verilator library not built
+-------------------------------
+
+The first wrapper had no ``timescale``. Verilator stopped with TIMESCALEMOD
+because trim_sar has one, yet vlnggen exited 0 and left no library. The
+wrapper now has the same timescale, and ``make sar`` deletes the old library
+first and fails unless a new one is written.
+
+3.3 Power-up output of the Verilator logic
+------------------------------------------
+
+Verilator starts the flip-flops at zero, so code bit 4 is high from the first
+time point until the reset pulse at 1 us, where Icarus gave X. d_cosim then
+warned of an output scheduled with an impossible delay at 1.002 ns in every
+analysis, and the bench's error filter stopped the sample. A delay of 2 ns
+moved the warning but did not remove it from a deck whose first point fell
+at 2 ns. The bench accepts this one warning at logic time 0 only. The glitch
+adds about 330 time points to the search and changes no figure.
+
+3.4 Cost of a trim sample
+-------------------------
+
+A typical sample took 232 s by hand: the search 150 s (9242 points, 4000 of
+them at the 100 ns step limit) and two hold runs of 300 us, 38 s each. The
+search's longest step is now 500 ns and the hold runs last 100 us in 1 us
+steps, which takes 150 s a sample under signoff. The code and both errors
+were the same at typ, slow and fast. The motion before each decision moved
+by at most 0.5 %, FBN - TARGET at each decision by at most 0.4 uV, and every
+hold run settled within 2 uV by 20 us.
+
+3.5 Merged string runs of the summed length moved FBN by half a step
+--------------------------------------------------------------------
+
+The string was simulated alone at the typical corner with each run of units
+between the selected taps drawn as one rhigh device of the summed length.
+Every unit carries 80 Ohm of heads, worth 0.113 um of body, which the merged
+run loses. Tap 332 moved by +0.151 %, tap 221 by -0.097 % and FBN by +0.535
+of a step, which cancels the half unit of RV-16. Over 30 mismatch seeds FBN
+moved +0.82 of a step on average, because the kit's mismatch draws have a
+mean of one sigma and a short unit moves about 2 % against 0.1 to 0.2 % for
+a long device. Each merged run is now 0.113 um per merged joint longer, and
+31 more units are kept above the 1.2 V window so that FBN has equal unit and
+merged lengths on both sides. Every tap is then within 0.005 % of its ratio
+at typ, and FBN moves +0.135 of a step over the same 30 seeds.
+
+3.6 Typical output error raised by the redrawn string
+-----------------------------------------------------
+
+The output error at typ, 200 mOhm, 1.2 V range rose from 1.397 % to
+1.423 %. A string-alone operating point with ``rshunt=1e12`` puts tap 332 at
+-0.040 % on the old string and -0.014 % on the new one, so the 1 pS on each
+of the old string's 665 nodes had raised the output by the difference. The
+new figure is the nearer one to the circuit, and it leaves 0.077 % to the
+1.5 % row.

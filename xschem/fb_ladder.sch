@@ -426,3 +426,10 @@ C {lab_pin.sym} 1200 1070 0 1 {name=l183 lab=rail}
 C {lab_pin.sym} 1200 1130 0 1 {name=l184 lab=sense}
 T {50 fF lifts sense with the rail at power-up, before the clamp
 stack biases the pull-up. 0.2 pF slowed the release} 1140 1160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1100 0 0 {name=CGOOD model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1070 0 1 {name=lCGOOD_p sig_type=std_logic lab=good}
+C {lab_pin.sym} 1800 1130 0 1 {name=lCGOOD_m sig_type=std_logic lab=GND}
+T {20 fF gives good an edge that the simulator can follow.
+Bare, it is driven by 0.3u by 20u devices and pulled by the
+Miller charge of bad, and the slow start-up stopped there
+with a time step of 1e-19 s. It delays the flip by ns} 1740 1160 0 0 0.25 0.25 {}
