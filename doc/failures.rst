@@ -695,3 +695,19 @@ The output error at typ, 200 mOhm, 1.2 V range rose from 1.397 % to
 of the old string's 665 nodes had raised the output by the difference. The
 new figure is the nearer one to the circuit, and it leaves 0.077 % to the
 1.5 % row.
+
+3.7 Slow start-up stopped at the VDDL-good flip
+-----------------------------------------------
+
+With the redrawn string, the start-up run at the slow corner, 20 mA, 1.8 V
+range and VDDL late stopped at 232.84 us with a time step of 1.25e-19 s
+(``trouble with node "vin"``). The old string passed the same point at
+264.25 us. Splitting the top merged run into two devices passed it at
+265.64 us, and so did splitting all three runs, but the stop moved with the
+step sequence and not with the string. A rerun that saved every node showed
+the detector's ``good`` node rising 0.37 V in 0.15 us at the stop, while
+``sense`` and the rail moved slowly. That node has only the gates of the
+second inverter and the drains of the first, 0.3 um by 20 um devices, and
+is pulled by the Miller charge of ``bad`` on the twelve hold and force
+gates. A 20 fF MIM capacitor (CGOOD) on ``good`` gives it an edge the
+simulator follows. The same deck then settled at 266.9 us.
