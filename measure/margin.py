@@ -8,11 +8,12 @@ import math
 import sys
 from collections import namedtuple
 
-COLUMNS   = 9
-MIN_ROWS  = 2
-FLOOR_DB  = -6000.0
+COLUMNS         = 9
+MIN_ROWS        = 2
+FLOOR_DB        = -6000.0
+NO_CROSSING_DB  = 1000.0
 
-Margin = namedtuple("Margin", "pm_deg fc_hz peak_db gm_db fg_hz")
+Margin = namedtuple("Margin", "pm_deg fc_hz peak_db gm_db fg_hz dmin fd_hz")
 
 
 class LoopDataError(ValueError):
@@ -142,20 +143,26 @@ def gain_margin(frequencies, loop):
     """Smallest gain margin over the points where T is real and negative.
 
     T crosses the negative real axis where its imaginary part changes sign
-    with a negative real part, found by linear interpolation in log f. A
-    loop whose first point has a negative real part starts on that axis,
-    since T is real at DC, so that point counts too. Returns (gm_db, fg_hz).
-    With no such point in the sweep, fg_hz is 0 and gm_db is -|T| in dB at
-    the top of the sweep, a bound and not a margin.
+    or is zero at a swept point, with a negative real part, found by linear
+    interpolation in log f. A loop whose first point has a negative real
+    part starts on that axis, since T is real at DC, so that point counts
+    too. Returns (gm_db, fg_hz).
+
+    A loop that never reaches the negative real axis within the sweep has an
+    infinite gain margin there. signoff refuses inf, so it is returned as
+    NO_CROSSING_DB with fg_hz 0, which no measured margin comes near.
     """
     crossings = []
     if loop[0].real < 0.0:
         crossings.append((-gain_db(loop[0]), frequencies[0]))
     for k in range(len(loop) - 1):
         below, above = loop[k].imag, loop[k + 1].imag
-        if below == 0.0 or (below > 0.0) == (above > 0.0):
+        if below == 0.0 and k > 0:
+            fraction = 0.0
+        elif below * above < 0.0:
+            fraction = below / (below - above)
+        else:
             continue
-        fraction = below / (below - above)
         real = loop[k].real + fraction * (loop[k + 1].real - loop[k].real)
         if real >= 0.0:
             continue
@@ -165,8 +172,31 @@ def gain_margin(frequencies, loop):
         crossings.append((-gain, math.exp(log_f)))
 
     if not crossings:
-        return -gain_db(loop[-1]), 0.0
+        return NO_CROSSING_DB, 0.0
     return min(crossings, key=lambda crossing: crossing[0])
+
+
+def least_distance(frequencies, loop):
+    """Least distance of T from -1, and the frequency where it lies.
+
+    The Nyquist curve is taken as straight between swept points, so the
+    distance to each chord is found and its foot interpolated in log f.
+    1 / dmin is the peak of the closed-loop sensitivity |1 / (1 + T)|.
+    """
+    best = (abs(1.0 + loop[0]), frequencies[0])
+    for k in range(len(loop) - 1):
+        start, chord = loop[k], loop[k + 1] - loop[k]
+        length = abs(chord) ** 2
+        fraction = 0.0
+        if length > 0.0:
+            fraction = ((-1.0 - start) * chord.conjugate()).real / length
+            fraction = min(max(fraction, 0.0), 1.0)
+        distance = abs(1.0 + start + fraction * chord)
+        if distance < best[0]:
+            log_f = math.log(frequencies[k]) + fraction * (
+                math.log(frequencies[k + 1]) - math.log(frequencies[k]))
+            best = (distance, math.exp(log_f))
+    return best
 
 
 def phase_margin(frequencies, loop, feedback="negative"):
@@ -193,8 +223,9 @@ def phase_margin(frequencies, loop, feedback="negative"):
     # A positive-feedback loop above 0 dB at the bottom of the sweep latches
     peak = max(gains)
     gm_db, fg_hz = gain_margin(frequencies, loop)
+    dmin, fd_hz = least_distance(frequencies, loop)
     if feedback == "positive" and above[0] and loop[0].real < 0.0:
-        return Margin(0.0, frequencies[0], peak, gm_db, fg_hz)
+        return Margin(0.0, frequencies[0], peak, gm_db, fg_hz, dmin, fd_hz)
 
     # Crossings, log-log interpolated
     crossings = []
@@ -211,11 +242,12 @@ def phase_margin(frequencies, loop, feedback="negative"):
             margin = 180.0 - abs(wrap_deg(phase))
         crossings.append((margin, math.exp(log_f)))
 
+    # No unity crossing leaves the loop to its gain margin and dmin
     if not crossings:
-        return Margin(180.0, 0.0, peak, gm_db, fg_hz)
+        return Margin(180.0, 0.0, peak, gm_db, fg_hz, dmin, fd_hz)
 
     pm_deg, fc_hz = min(crossings, key=lambda crossing: crossing[0])
-    return Margin(pm_deg, fc_hz, peak, gm_db, fg_hz)
+    return Margin(pm_deg, fc_hz, peak, gm_db, fg_hz, dmin, fd_hz)
 
 
 def measure_file(path, feedback="negative"):
@@ -244,6 +276,8 @@ def main(argv):
     print(f"peak_db = {result.peak_db:.6g}")
     print(f"gm_db = {result.gm_db:.6g}")
     print(f"fg_hz = {result.fg_hz:.6g}")
+    print(f"dmin = {result.dmin:.6g}")
+    print(f"fd_hz = {result.fd_hz:.6g}")
     return 0
 
 

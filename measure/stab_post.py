@@ -58,6 +58,10 @@ def figures(signoff_dir):
         ("gm_bias_db",   bias.gm_db),
         ("fg_bias_hz",   bias.fg_hz),
         ("stage1_gain",  stage),
+        ("dmin_main",    main.dmin),
+        ("fd_main_hz",   main.fd_hz),
+        ("dmin_bias",    bias.dmin),
+        ("fd_bias_hz",   bias.fd_hz),
     ]
 
 

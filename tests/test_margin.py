@@ -291,12 +291,12 @@ def test_doubled_gain_halves_the_margin():
     assert result.gm_db == pytest.approx(0.0, abs=GM_TOL_DB)
 
 
-def test_no_phase_crossover_gives_the_sweep_bound():
+def test_no_phase_crossover_is_infinite():
+    # Two poles never reach -180 deg, so the margin prints as its stand-in
     frequencies = log_sweep(1.0, 1e9, 50)
-    loop = two_pole(100.0, 1e3, 1e5)
-    result = measure(loop, frequencies)
+    result = measure(two_pole(100.0, 1e3, 1e5), frequencies)
+    assert result.gm_db == margin.NO_CROSSING_DB
     assert result.fg_hz == 0.0
-    assert result.gm_db == pytest.approx(-20.0 * math.log10(abs(loop(1e9))), abs=1e-6)
 
 
 def test_positive_feedback_margin_at_dc():
@@ -324,6 +324,98 @@ def test_worst_phase_crossover_in_either_order(mirrored):
     result = margin.gain_margin(frequencies, [loop(f) for f in frequencies])
     assert result[0] == pytest.approx(worst[0], abs=GM_TOL_DB)
     assert result[1] == pytest.approx(worst[1], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Least distance from -1
+# ----------------------------------------------------------------------------
+
+DMIN_TOL = 1e-3
+
+
+def band_pass(gain, f0, q):
+    """gain (s/(q w0)) / (1 + s/(q w0) + (s/w0)^2), a circle through 0 and gain.
+
+    Its centre is gain / 2 and its radius |gain| / 2, so with a negative gain
+    it touches the negative real axis at f0 alone, where T = gain.
+    """
+    def loop(f):
+        x = f / f0
+        return gain * (1j * x / q) / (1 - x * x + 1j * x / q)
+    return loop
+
+
+def nearest_approach(loop, frequencies):
+    """Least |1 + T| over a fine sweep, refined by golden section."""
+    k = min(range(len(frequencies)), key=lambda k: abs(1 + loop(frequencies[k])))
+    low = math.log(frequencies[max(k - 1, 0)])
+    high = math.log(frequencies[min(k + 1, len(frequencies) - 1)])
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(200):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if abs(1 + loop(math.exp(left))) < abs(1 + loop(math.exp(right))):
+            high = right
+        else:
+            low = left
+    f = math.exp((low + high) / 2.0)
+    return abs(1 + loop(f)), f
+
+
+def test_bias_loop_without_unity_crossing():
+    # -0.8 at f0 and nowhere else on the axis: 1.938 dB and 0.2 from -1
+    frequencies = log_sweep(1.0, 1e10, 200)
+    result = measure(band_pass(-0.8, 4.5e6, 2.0), frequencies, "positive")
+    assert result.pm_deg == 180.0
+    assert result.fc_hz == 0.0
+    assert result.peak_db == pytest.approx(-1.9382, abs=2e-3)
+    assert result.gm_db == pytest.approx(1.9382, abs=GM_TOL_DB)
+    assert result.fg_hz == pytest.approx(4.5e6, rel=1e-3)
+    assert result.dmin == pytest.approx(0.2, abs=DMIN_TOL)
+    assert result.fd_hz == pytest.approx(4.5e6, rel=1e-2)
+
+
+def test_bias_loop_on_the_bench_sweep():
+    # 40 points a decade, as the bench sweeps, cost the chord under 0.05 dB
+    frequencies = log_sweep(1.0, 1e10, 40)
+    result = measure(band_pass(-0.8, 4.5e6, 2.0), frequencies, "positive")
+    assert result.gm_db == pytest.approx(1.9382, abs=0.05)
+    assert result.dmin == pytest.approx(0.2, abs=0.01)
+
+
+def test_bias_loop_at_half_gain():
+    # -0.5 at f0, which is a swept point where Im T is zero: 6.02 dB and 0.5
+    frequencies = log_sweep(1.0, 1e10, 40)
+    result = measure(band_pass(-0.5, 1e6, 1.0), frequencies, "positive")
+    assert result.gm_db == pytest.approx(6.0206, abs=GM_TOL_DB)
+    assert result.dmin == pytest.approx(0.5, abs=DMIN_TOL)
+
+
+def test_three_pole_least_distance():
+    # 4 / (1 + s/p)^3 passes -0.5 at sqrt(3) p, but lies nearest -1 below it
+    loop = three_pole(4.0, 1e3)
+    frequencies = log_sweep(1.0, 1e9, 40)
+    expected, f_near = nearest_approach(loop, log_sweep(1.0, 1e9, 400))
+    result = measure(loop, frequencies)
+    assert expected < 0.5
+    assert f_near < math.sqrt(3.0) * 1e3
+    assert result.dmin == pytest.approx(expected, abs=DMIN_TOL)
+    assert result.fd_hz == pytest.approx(f_near, rel=2e-2)
+
+
+def test_least_distance_of_one_pole():
+    # A one-pole circle runs from 100 to 0 and is nearest -1 at its end
+    frequencies = log_sweep(1.0, 1e9, 40)
+    result = measure(lambda f: 100.0 / (1 + 1j * f / 1e3), frequencies)
+    assert result.gm_db == margin.NO_CROSSING_DB
+    assert result.dmin == pytest.approx(1.0, abs=1e-5)
+
+
+def test_least_distance_never_exceeds_a_swept_point():
+    frequencies = log_sweep(1.0, 1e10, 10)
+    values = [band_pass(-0.9, 3e5, 0.7)(f) for f in frequencies]
+    dmin, _ = margin.least_distance(frequencies, values)
+    assert dmin <= min(abs(1 + value) for value in values)
 
 
 # ----------------------------------------------------------------------------
@@ -472,7 +564,8 @@ def test_margin_command_refuses(tmp_path, kind):
 
 FIGURE_NAMES = ["pm_main_deg", "fc_main_hz", "pm_bias_deg", "fc_bias_hz",
                 "peak_bias_db", "peak_main_db", "gm_main_db", "fg_main_hz",
-                "gm_bias_db", "fg_bias_hz", "stage1_gain"]
+                "gm_bias_db", "fg_bias_hz", "stage1_gain", "dmin_main",
+                "fd_main_hz", "dmin_bias", "fd_bias_hz"]
 
 
 def write_stage1(path, gain, frequencies=(1.0, 2.0)):
@@ -549,6 +642,12 @@ def test_stab_post_figures(tmp_path):
     assert figures["gm_bias_db"] == pytest.approx(6.0206, abs=GM_TOL_DB)
     assert figures["fg_bias_hz"] == 1.0
     assert figures["stage1_gain"] == pytest.approx(57.5, rel=1e-6)
+    dmin_main, _ = nearest_approach(lambda f: ladder_loop(f)[3],
+                                    log_sweep(1.0, 1e10, 500))
+    dmin_bias, _ = nearest_approach(resonance(-0.5, 1e6, 5.0),
+                                    log_sweep(1.0, 1e10, 500))
+    assert figures["dmin_main"] == pytest.approx(dmin_main, abs=5e-3)
+    assert figures["dmin_bias"] == pytest.approx(dmin_bias, abs=5e-3)
 
 
 @pytest.mark.parametrize("gain", [-240.0, 3.0e4])
