@@ -157,3 +157,28 @@ proc ports {nets} {
         label $net c m2
     }
 }
+
+# Magic writes rhigh without EXTBlock (111/0) and nSD (7/0). Both are added
+# over the pSD of each resistor, as the kit's PCell draws them. A GDS that
+# could not be mended is deleted, since Magic exits 0 after any error.
+proc mend_resistors {gds} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+marker = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+select = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).interacting(marker)
+if marker.is_empty() or select.is_empty():
+    sys.exit("no rhigh found to mend")
+for number in (7, 111):
+    top.shapes(layout.layer(number, 0)).insert(select.merged())
+layout.write(sys.argv[1])
+}
+    if {[catch {exec $python -c $script $gds} message]} {
+        file delete $gds
+        puts stderr "mend_resistors: $message"
+    }
+}

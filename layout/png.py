@@ -20,7 +20,7 @@ view.zoom_fit()
 
 # Thick-oxide, implant and marker layers cover the devices, so only the
 # layers that show the structure are drawn
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (31, 0), (36, 0), (67, 0), (126, 0)}
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (28, 0), (31, 0), (36, 0), (67, 0), (126, 0)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 
