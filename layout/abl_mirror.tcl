@@ -16,13 +16,13 @@ set shield_w    1.8  ;# XMCS, one unit finger of M55
 set shield_l    0.5
 
 # Mirror fingers in one row: XMPD (D), XMPV (V), XMPW (W) and dummies (X)
-set mirror_row  {X V W D V D W V X}
+set mirror_row  {X W V D W D V W X}
 
 # Filter: XRF1 and XRF2 in series, XCF from PG to VIN
 set filter_w    0.5
 set filter_l    34.0
 set filter_dx   2.0
-set filter_cap  40.0
+set filter_cap  28.0
 
 # ----------------------------------------------------------------------------
 # Floorplan
