@@ -298,7 +298,11 @@ the following table.
        margin was 1.9 to 2.4 dB at 4.2 to 4.7 MHz (1.77 to 2.04 dB in four
        mismatch samples).
      - high
-     - BIAS_FIX
+     - Two of the five output fingers of the 2.5:1 mirror take their gate
+       through 200 kOhm of rhigh and 1.2 pF of MIM capacitor, a pole near
+       0.66 MHz, and the other three stay direct. The DC ratio is kept, so
+       the tail boost and the load regulation are unchanged. The filter is
+       drawn in ``layout/abl_mirror.tcl``.
      - The rows ``gain_margin_bias`` (both loads, ranges and ESR extremes at
        the three corners) and ``gain_margin_bias_samples`` (8 mismatch
        samples at 20 mA, 200 mOhm, 1.2 V range, three corners). The stab
@@ -335,7 +339,12 @@ the following table.
        operating point, and the start includes held 849 nodesets for a
        string of 666 units of which 63 nodes are used.
      - medium
-     - STRING_FIX
+     - The string is drawn as 2.4 kOhm units only where a selector picks a
+       tap (both trim windows, the nominal taps and FBN, with 31 more units
+       above the 1.2 V window so that FBN sees equal unit and merged lengths
+       on both sides), and three merged rhigh runs between them, each
+       lengthened by the heads of the units it replaces. The start includes
+       fell from 849 to 264 nodesets.
      - Every CI run and every run of ``make crossings`` with a value. The
        ladder's block bench records the ratio error before and after.
    * - RV-16

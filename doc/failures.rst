@@ -711,3 +711,51 @@ second inverter and the drains of the first, 0.3 um by 20 um devices, and
 is pulled by the Miller charge of ``bad`` on the twelve hold and force
 gates. A 20 fF MIM capacitor (CGOOD) on ``good`` gives it an edge the
 simulator follows. The same deck then settled at 266.9 us.
+
+3.8 Larger VR capacitor against the bias-loop peak
+--------------------------------------------------
+
+Raising CVR from 14 um to 28, 42 and 56 um sides raised the bias loop's gain
+margin at the slow corner, 20 mA, from 2.1 dB to 4.6, 7.1 and 8.3 dB
+(schematic core). The main-loop phase margin at slow, 5 mA, 20 mOhm fell to
+47.1 and then 45.7 degrees, because the pole at VR moves down with the load
+and lands on the main loop's crossover at 5 mA. The change was dropped and
+the filter was placed in the mirror.
+
+3.9 Mirror filter near the main loop's crossover
+------------------------------------------------
+
+A filter on all five output fingers of the mirror, 200 kOhm with 0.8 pF
+(about 0.9 MHz), left 46.0 degrees of main-loop margin at 5 mA, and 100 kOhm
+(about 1.8 MHz) left 45.2 degrees at 5 mA and 49.5 degrees at 20 mA. The
+filter's pole and zero then sit in the main loop near its crossover. The
+pole must lie well below the crossover, or only part of the boost may pass
+through the filter.
+
+3.10 Whole boost behind a 0.3 MHz filter
+----------------------------------------
+
+All five fingers behind 200 kOhm and 2.4 pF gave 14.7 and 20.9 dB of gain
+margin with 54 and 58 degrees of main-loop margin, but the typical
+undershoot rose to 76 to 80 mV (schematic core) against the 60 mV row,
+because the tail current grows back only after the filter. Part of the
+mirror was kept direct.
+
+3.11 Three filtered fingers against the fast undershoot
+-------------------------------------------------------
+
+Three of the five fingers behind 200 kOhm and 2.4 pF gave 10.5 to 10.8 dB of
+gain margin in 8 slow samples and 51.8 to 54.3 mV of undershoot at typ, but
+68.3 and 69.6 mV at the fast corner and 20 mOhm, over the 60 mV row. Two
+filtered fingers behind 1.2 pF gave 56.0 mV there and 6.96 dB of gain margin
+at worst (slow, 20 mA, 200 mOhm, 8 samples). That is the best figure found
+that meets both rows, and the plan's budget of 10 dB is not reached. A
+large-signal bypass across the filter resistor was not tried.
+
+3.12 Crossing on a swept point missed by the gain-margin measure
+----------------------------------------------------------------
+
+The gain-margin measure skipped a crossing of the negative real axis that
+fell exactly on a swept frequency. A known-answer test of a loop at -0.5 on
+a swept point found it. A swept point whose imaginary part is exactly zero
+now counts as a crossing too.
