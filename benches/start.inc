@@ -187,6 +187,7 @@
 .nodeset v(xdut.xbuf.yg)={vdd - 0.21}
 .nodeset v(xdut.xbuf.yr)={vdd - 0.21}
 .nodeset v(xdut.xabl.pd)={vdd - 0.95}
+.nodeset v(xdut.xabl.pg)={vdd - 0.95}
 .nodeset v(xdut.xbuf.cb)={min(vdd - 0.1, 2.1)}
 .nodeset v(xdut.xbuf.cm)=1.4
 .nodeset v(xdut.xbuf.cl)=0.7

@@ -51,7 +51,8 @@ def nodesets(prefix, name):
              (f"v({prefix}tail)", 1.3), (f"v({prefix}isense)", 1.1),
              (f"v({prefix}xbuf.a)", 0.6), (f"v({prefix}xbuf.b)", 0.63),
              (f"v({prefix}xbuf.pu)", "{vdd - 1.0}"), (f"v({prefix}xbuf.yg)", "{vdd - 0.21}"),
-             (f"v({prefix}xbuf.yr)", "{vdd - 0.21}"), (f"v({prefix}xabl.pd)", "{vdd - 0.95}")]
+             (f"v({prefix}xbuf.yr)", "{vdd - 0.21}"), (f"v({prefix}xabl.pd)", "{vdd - 0.95}"),
+             (f"v({prefix}xabl.pg)", "{vdd - 0.95}")]
     # Cascode bias and cascode sources; from 0 V the cascodes start cut off
     sets += [(f"v({prefix}xbuf.cb)", "{min(vdd - 0.1, 2.1)}"), (f"v({prefix}xbuf.cm)", 1.4),
              (f"v({prefix}xbuf.cl)", 0.7), (f"v({prefix}xbuf.dg)", 1.4),

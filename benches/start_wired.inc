@@ -187,6 +187,7 @@
 .nodeset v(xbuf.yg)={vdd - 0.21}
 .nodeset v(xbuf.yr)={vdd - 0.21}
 .nodeset v(xabl.pd)={vdd - 0.95}
+.nodeset v(xabl.pg)={vdd - 0.95}
 .nodeset v(xbuf.cb)={min(vdd - 0.1, 2.1)}
 .nodeset v(xbuf.cm)=1.4
 .nodeset v(xbuf.cl)=0.7
