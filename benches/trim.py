@@ -11,6 +11,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from start import TREE_BASE   # noqa: E402
+
 ROOT         = Path(__file__).resolve().parents[1]
 SAR_SOURCES  = (ROOT / "rtl" / "trim_sar.sv", ROOT / "rtl" / "trim_sar_cosim.sv")
 SAR_LIBRARY  = ROOT / "build" / "sar" / "trim_sar_cosim.so"
@@ -28,11 +31,13 @@ T_SEARCH     = 420e-6
 T_HOLD       = 100e-6
 ROUTE_LOAD   = "20f"
 MOTION_SPAN  = 5e-6
+HALF_STEP    = 1.8e-3
 KICK_SPAN    = 2e-6
 
-# Longest time steps. Between events the search needs no 100 ns steps, and a
-# hold run is static once SAMPLE has fallen. With 100 ns steps, every hold run
-# at typ, slow and fast settled within 2 uV by 20 us.
+# Longest time steps. Between events the search needs no 100 ns steps, and the
+# hold run is static once SAMPLE has fallen. The hold run starts at the nominal
+# code and switches to the found one halfway, because an operating point at a
+# code other than the nominal one stopped in NaN in some fast samples.
 STEP_SEARCH  = 500e-9
 STEP_HOLD    = 1e-6
 
@@ -72,6 +77,22 @@ def string_start():
     return nodesets([("vout", VNOM), ("xdut.fb", 0.6), *pairs])
 
 
+def selector_start():
+    """Selector nodes at the taps that the nominal code picks.
+
+    A level-L node n passes tap base - 2**(L+1)*n while every TRIM pin is
+    low, and the last node follows tree_3[1].
+    """
+    pairs = []
+    for tree, base in TREE_BASE.items():
+        for level in range(4):
+            for node in range(16 >> level):
+                tap = base - (2 << level) * node
+                pairs.append((f"xdut.xfb.{tree}_{level}[{node}]", f"{VNOM * tap / STRING_UNITS:.6f}"))
+        pairs.append((f"xdut.xfb.{tree}_4", f"{VNOM * (base - 16) / STRING_UNITS:.6f}"))
+    return nodesets(pairs)
+
+
 def logic_start():
     """Levels of the shifters, detector and comparator for the pins of the run.
 
@@ -80,6 +101,7 @@ def logic_start():
     pairs = [
         ("xdut.vg", "{vin_set - 0.655}"), ("xdut.vr", "{vin_set - 0.665}"),
         ("xdut.tail", 1.24), ("xdut.isense", 1.1), ("xdut.xabl.sn", 0.68), ("xdut.xabl.pn", 0.9),
+        ("xdut.xabl.pd", "{vin_set - 0.7}"), ("xdut.xabl.pg", "{vin_set - 0.7}"),
         ("xdut.xbuf.cb", 2.1), ("xdut.xbuf.cm", 1.4), ("xdut.xbuf.cl", 0.7),
         ("xdut.xbuf.dg", 1.4), ("xdut.xbuf.dr", 1.4), ("xdut.xbuf.du", 1.4),
         ("xdut.xfb.rail", "{rail}"), ("xdut.xfb.good", "{rail}"),
@@ -88,16 +110,12 @@ def logic_start():
     # Three clamp diodes, the top one drawn as two devices in series
     pairs += [(f"xdut.xfb.clamp[{stage}]", f"{{rail * {level}}}")
               for stage, level in enumerate(("1 / 3", "2 / 3", "5 / 6"))]
-    for bit in range(5):
+    for bit in range(6):
         pairs += [
-            (f"xdut.xfb.in_b[{bit}]", f"{{vddl_set * (1 - held * hold{bit})}}"),
-            (f"xdut.xfb.sa[{bit}]", f"{{rail * held * hold{bit}}}"),
-            (f"xdut.xfb.sb[{bit}]", f"{{rail * (1 - held * hold{bit})}}"),
-            (f"xdut.xfb.code[{bit}]", f"{{rail * held * hold{bit}}}"),
-            (f"xdut.xfb.code_b[{bit}]", f"{{rail * (1 - held * hold{bit})}}"),
+            (f"xdut.xfb.in_b[{bit}]", "{vddl_set}"), (f"xdut.xfb.sa[{bit}]", 0),
+            (f"xdut.xfb.sb[{bit}]", "{rail}"), (f"xdut.xfb.code[{bit}]", 0),
+            (f"xdut.xfb.code_b[{bit}]", "{rail}"),
         ]
-    pairs += [("xdut.xfb.in_b[5]", "{vddl_set}"), ("xdut.xfb.sa[5]", 0), ("xdut.xfb.sb[5]", "{rail}"),
-              ("xdut.xfb.code[5]", 0), ("xdut.xfb.code_b[5]", "{rail}")]
     high = ("track", "samp", "clkb", "slowb", "slowe", "evalb", "outa", "outb",
             "sidea", "sideb", "tail", "seta", "setb", "q", "idle")
     low = ("trackb", "sampb", "sampd", "clkr", "slowd", "evmid", "clki", "outab", "outbb", "qb", "srmidb")
@@ -116,7 +134,7 @@ def deck(header, netlist, temp, vin, vddl):
         f'.include "{netlist}"',
         f'.include "{TOP}"',
         "",
-        "* Run conditions, search first. The hold runs change them by alterparam",
+        "* Run conditions, search first. The hold run changes them by alterparam",
         "* and reset, which keeps the sample's draw and starts each operating",
         "* point from the levels of its own supplies and pins.",
         f".param vin_set={SEARCH_VIN} vddl_set={SEARCH_VDDL} held=0",
@@ -176,7 +194,7 @@ def deck(header, netlist, temp, vin, vddl):
     ]
     for bit in range(4, -1, -1):
         lines += [
-            f"vh{bit}    h{bit}       0        {{hold{bit} * vddl_set}}",
+            f"vh{bit}    h{bit}       0        pwl(0 0 {T_HOLD:.6g} 0 {T_HOLD + 100e-9:.6g} {{hold{bit} * vddl_set}})",
             f"bt{bit}    t{bit}_m     0        v = v(hsel) > 0.5 ? v(h{bit}) : v(t{bit}_a)",
             f"rt{bit}    t{bit}_m     trim{bit}    1k",
         ]
@@ -198,6 +216,7 @@ def deck(header, netlist, temp, vin, vddl):
         "* so each tap starts at its ideal ratio. The rail, the detector and the",
         "* latches sit on nanoamps, so they start at the levels of the run's pins.",
         *string_start(),
+        *selector_start(),
         *logic_start(),
         "",
         ".control",
@@ -217,7 +236,7 @@ def deck(header, netlist, temp, vin, vddl):
         ]
     lines += [
         "",
-        "* Found code at the corner",
+        "* Nominal code at the corner, then the found code",
         f"alterparam vin_set={vin}",
         f"alterparam vddl_set={vddl}",
         "alterparam held=1",
@@ -227,19 +246,16 @@ def deck(header, netlist, temp, vin, vddl):
         "reset",
         "save v(vout)",
         f"option temp={temp}",
-        f"tran {STEP_HOLD} {T_HOLD}",
-        f"meas tran vtrim avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
+        f"tran {STEP_HOLD} {2 * T_HOLD}",
+        f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6:.6g} to={T_HOLD:.6g}",
+        f"meas tran vtrim avg v(vout) from={2 * T_HOLD - 20e-6:.6g} to={2 * T_HOLD:.6g}",
+        f"meas tran rawtop max v(vout) from={T_HOLD - MOTION_SPAN:.6g} to={T_HOLD:.6g}",
+        f"meas tran rawbottom min v(vout) from={T_HOLD - MOTION_SPAN:.6g} to={T_HOLD:.6g}",
+        f"meas tran trimtop max v(vout) from={2 * T_HOLD - MOTION_SPAN:.6g} to={2 * T_HOLD:.6g}",
+        f"meas tran trimbottom min v(vout) from={2 * T_HOLD - MOTION_SPAN:.6g} to={2 * T_HOLD:.6g}",
+        "echo untrimmed motion = $&rawtop $&rawbottom",
+        "echo held motion = $&trimtop $&trimbottom",
         "set heldv = \"$&vtrim\"",
-        "",
-        "* Nominal code at the corner",
-    ]
-    lines += [f"alterparam hold{bit}=0" for bit in range(4, -1, -1)]
-    lines += [
-        "reset",
-        "save v(vout)",
-        f"option temp={temp}",
-        f"tran {STEP_HOLD} {T_HOLD}",
-        f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6} to={T_HOLD}",
         "echo pins = $pin4v $pin3v $pin2v $pin1v $pin0v",
         "echo held = $heldv",
         "echo untrimmed = $&vraw",
@@ -427,6 +443,11 @@ def main():
     print(f"fb_kick_uv = {max(strobes):.6g}")
     print(f"motion_uv = {max(settle):.6g}")
     print(f"code = {code}")
+    hold_motion = [top - bottom for top, bottom in (echoed(text, "untrimmed motion"), echoed(text, "held motion"))]
+    print(f"hold_motion_uv = {max(hold_motion) * 1e6:.6g}")
+    if max(hold_motion) > HALF_STEP:
+        raise TrimError(f"the output moved {max(hold_motion) * 1e3:.3g} mV in the last "
+                        f"{MOTION_SPAN * 1e6:.0f} us of a hold window, more than half a step")
     print(f"vout_trimmed_v = {held:.7g}")
     print(f"untrimmed_mv = {abs(raw - VNOM) * 1e3:.6g}")
     print(f"error_mv = {abs(held - VNOM) * 1e3:.6g}")
