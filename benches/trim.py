@@ -253,8 +253,10 @@ def deck(header, netlist, temp, vin, vddl):
         f"meas tran rawbottom min v(vout) from={T_HOLD - MOTION_SPAN:.6g} to={T_HOLD:.6g}",
         f"meas tran trimtop max v(vout) from={2 * T_HOLD - MOTION_SPAN:.6g} to={2 * T_HOLD:.6g}",
         f"meas tran trimbottom min v(vout) from={2 * T_HOLD - MOTION_SPAN:.6g} to={2 * T_HOLD:.6g}",
-        "echo untrimmed motion = $&rawtop $&rawbottom",
-        "echo held motion = $&trimtop $&trimbottom",
+        "let rawmotion = rawtop - rawbottom",
+        "let trimmotion = trimtop - trimbottom",
+        "echo untrimmed motion = $&rawmotion",
+        "echo held motion = $&trimmotion",
         "set heldv = \"$&vtrim\"",
         "echo pins = $pin4v $pin3v $pin2v $pin1v $pin0v",
         "echo held = $heldv",
@@ -443,7 +445,7 @@ def main():
     print(f"fb_kick_uv = {max(strobes):.6g}")
     print(f"motion_uv = {max(settle):.6g}")
     print(f"code = {code}")
-    hold_motion = [top - bottom for top, bottom in (echoed(text, "untrimmed motion"), echoed(text, "held motion"))]
+    hold_motion = [echoed(text, "untrimmed motion")[0], echoed(text, "held motion")[0]]
     print(f"hold_motion_uv = {max(hold_motion) * 1e6:.6g}")
     if max(hold_motion) > HALF_STEP:
         raise TrimError(f"the output moved {max(hold_motion) * 1e3:.3g} mV in the last "
