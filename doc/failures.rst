@@ -759,3 +759,29 @@ The gain-margin measure skipped a crossing of the negative real axis that
 fell exactly on a swept frequency. A known-answer test of a loop at -0.5 on
 a swept point found it. A swept point whose imaginary part is exactly zero
 now counts as a crossing too.
+
+3.13 Typical 1.8 V operating points stopped after the mirror filter
+-------------------------------------------------------------------
+
+The first CI run with the bias filter and the redrawn string (commit
+3d38b28, 18.6 minutes) found no operating point for the loadstep and
+quiescent decks at typ on the 1.8 V range, and the faults check then could
+not run the planted string fault, since the quiescent row already failed.
+The filtered gate PG of the mirror had no start value, so Newton started it
+at 0 V with the output fingers fully on. PG now starts beside PD in the
+shared start include, and both decks converge.
+
+3.14 Trim hold run stopped at the found code
+--------------------------------------------
+
+In the same run, fast sample 3 found no operating point in its first hold
+run (3.6 V, 105 C), while its second hold run, at the nominal code,
+converged. By hand the operating point at code +1 failed at 105 C and at
+27 C, and at 3.3 V as well, while the one at code 0 converged by Newton
+alone. Adding start values for the selector trees moved the failure to
+other samples. The hold run now starts at the nominal code, whose
+operating point converged in every sample, reads the untrimmed output at
+100 us, switches the TRIM pins to the found code with 100 ns edges and reads
+the trimmed output at 200 us. The bench fails a sample whose output moves
+more than half a step in the last 5 us of either window. Typical and fast
+samples 1 to 3 then all gave figures.
