@@ -330,7 +330,8 @@ the following table.
      - trim_sar runs as a Verilator library through ngspice's d_cosim shim
        (``vlnggen``), with one input and one output vector, in the
        simulator's own thread. A stalled sample fails without a rerun. The
-       search's longest step is 500 ns, and the hold runs are 100 us long.
+       search's longest step is 500 ns, and the two hold runs are one
+       transient of 200 us, at the nominal code and then the found code.
      - ``trimmed_error`` in CI with no rerun in the bench, the cosim test
        ``tests/sar_cosim.sp`` and the bit-order test in
        ``tests/test_sar.py``.
