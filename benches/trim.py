@@ -37,7 +37,9 @@ KICK_SPAN    = 2e-6
 # Longest time steps. Between events the search needs no 100 ns steps, and the
 # hold run is static once SAMPLE has fallen. The hold run starts at the nominal
 # code and switches to the found one halfway, because an operating point at a
-# code other than the nominal one stopped in NaN in some fast samples.
+# code other than the nominal one stopped in NaN in some fast samples. The
+# switch runs with the start-up bench's tolerances, since the shifters flip on
+# nA nodes and a slow sample at -40 C stopped there with the defaults.
 STEP_SEARCH  = 500e-9
 STEP_HOLD    = 1e-6
 
@@ -246,6 +248,7 @@ def deck(header, netlist, temp, vin, vddl):
         "reset",
         "save v(vout)",
         f"option temp={temp}",
+        "option vntol=1e-9 chgtol=1e-16",
         f"tran {STEP_HOLD} {2 * T_HOLD}",
         f"meas tran vraw avg v(vout) from={T_HOLD - 20e-6:.6g} to={T_HOLD:.6g}",
         f"meas tran vtrim avg v(vout) from={2 * T_HOLD - 20e-6:.6g} to={2 * T_HOLD:.6g}",

@@ -785,3 +785,14 @@ operating point converged in every sample, reads the untrimmed output at
 the trimmed output at 200 us. The bench fails a sample whose output moves
 more than half a step in the last 5 us of either window. Typical and fast
 samples 1 to 3 then all gave figures.
+
+3.15 Trim code switch stopped at -40 C
+--------------------------------------
+
+The second CI run (commit a366581, 18.7 minutes) lost slow samples 2, 3 and
+6, which stopped 46 ns after the TRIM pins switched to the found code in the
+hold run (2.0 V, 1.08 V VDDL, -40 C) with a time step of 1.25e-18 s. A
+100 ns longest step and 1 us pin edges did not help. With the start-up
+bench's tolerances (``vntol=1e-9``, ``chgtol=1e-16``), which were set for
+the shifters that flip on nA nodes, the same deck completed, and slow
+samples 1 to 3 gave 0.51 to 2.62 mV. The hold run now uses them.
