@@ -39,47 +39,53 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 
 ## 2. Results
 
-The figures below come from the full `signoff run signoff/belay_rail.toml
--j 7` of 2026-12-25 (08:19 to 08:43 UTC) on the circuit of this commit (its
-spec table, `build/signoff/belay_rail/spec/table.md`). In every bench the
-drawn core (ecm_buffer and abl_mirror) is simulated from its extracted
-layout and the other blocks from their schematics with estimated wire loads,
-so the undershoot and phase-margin rows are judged on the extracted core. In
-that run two fast trim samples stopped in the operating point of their hold
-run, because the trim bench still started the ladder's local rail at its old
-level. With the start mended, `signoff sim signoff/belay_rail.toml trim
---corner fast --samples 8` gave all eight fast samples, and the trim rows
-below combine those with the typical and slow samples of the full run. The
-parts not built yet are listed in `signoff/pending`, which CI prints.
+The figures below come from the CI run of 2026-12-25 on a clean clone of
+commit 1ba78a1 (`.ci/run`, empty HOME, 8 cores), from the spec table of
+its `signoff run signoff/belay_rail.toml`
+(`build/signoff/belay_rail/spec/table.md`). In every bench the drawn core
+(ecm_buffer and abl_mirror) is simulated from its extracted layout and the
+other blocks from their schematics with estimated wire loads, so the
+undershoot and phase-margin rows are judged on the extracted core. Every run
+gave a value. The parts not built yet are listed in `signoff/pending`, which
+CI prints.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
-| Output error, typical | 1.5 % | 1.40 % (1.2 V range) | 2 of 2 |
-| Output error, all corners | 3 % | 1.70 % (fast, 1.2 V range) | 6 of 6 |
-| Undershoot, 10 uA to 20 mA | 60 mV | 40.0 mV (fast, 1.8 V range) | 6 of 6 |
-| Main-loop phase margin | 45 deg | 58.1 deg (typ, 20 mA, 1.2 V range) | 24 of 24 |
-| Bias-loop phase margin | 45 deg | 180 deg (no crossing) | 24 of 24 |
-| Start-up | 500 us | 264.3 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
+| Output error, typical | 1.5 % | 1.42 % (1.2 V range) | 2 of 2 |
+| Output error, all corners | 3 % | 1.72 % (fast, 1.2 V range) | 6 of 6 |
+| Undershoot, 10 uA to 20 mA, 20 and 200 mOhm | 60 mV | 55.8 mV (fast, 1.8 V range, 20 mOhm) | 12 of 12 |
+| Main-loop phase margin | 45 deg | 54.5 deg (slow, 20 mA, 1.2 V range, 20 mOhm) | 24 of 24 |
+| Bias-loop phase margin | 45 deg | no unity crossing, gain margin 7.16 dB (slow, 20 mA, 1.2 V range, 200 mOhm) | 24 of 24 |
+| Start-up | 500 us | 266.9 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
 | Quiescent current, typical | 5 uA | 3.95 uA (1.8 V range) | 2 of 2 |
-| Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.778 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 47.9 dB (slow, 20 mOhm) | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | 5.52 mV (fast) | 24 of 24 |
-| Untrimmed error (reported) | none | 9.13 mV (fast) | 24 of 24 |
+| Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.776 V | 1 of 1 |
+| PSRR at 1 MHz | 30 dB | 48.1 dB (slow, 20 mOhm) | 6 of 6 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | 4.18 mV (slow) | 24 of 24 |
+| Untrimmed error (reported) | none | 9.64 mV (fast) | 24 of 24 |
 | Line regulation (stretch) | 5 mV/V | 0.54 mV/V (slow) | 3 of 3 |
 | Current efficiency (stretch) | 99.7 % | 99.46 % (slow, 1.8 V range) | 6 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 51.0 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
-| Mid-load bias-loop margin (own row) | 45 deg | 180 deg (no crossing) | 18 of 18 |
-| Peak bias-loop gain (own row) | -0.915 dB | -1.63 dB (slow, 20 mA, 1.2 V range) | 30 of 30 |
-| First-stage gain, FB to VG, 8 mismatch samples (own row) | above 0 | 160.9 V/V (slow, 10 uA) | 24 of 24 |
+| Mid-load main-loop margin (own row) | 45 deg | 48.1 deg (slow, 5 mA, 1.2 V range) | 18 of 18 |
+| Mid-load bias-loop margin (own row) | 45 deg | no unity crossing, gain margin 6.25 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 18 of 18 |
+| Bias-loop gain margin, five loads, both ranges and ESR extremes (own row) | 6 dB | 6.25 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 60 of 60 |
+| Bias-loop least distance from -1 (own row) | 0.5 | 0.513 (same point) | 60 of 60 |
+| Peak bias-loop gain (own row) | -0.915 dB | -6.24 dB (same point) | 60 of 60 |
+| Bias-loop gain margin, 8 mismatch samples at 20 mA, 200 mOhm (own row) | 6 dB | 6.97 dB (slow) | 24 of 24 |
+| Peak bias-loop gain, same samples (own row) | -0.915 dB | -6.47 dB (slow) | 24 of 24 |
+| First-stage gain, FB to VG, 8 mismatch samples (own row) | above 0 | 156.4 V/V (slow, 10 uA) | 24 of 24 |
 
-The stability bench prints the gain margin of both loops beside the phase
-margin. The plan's design budget of 55 degrees is not reached at mid load,
-and the load regulation on the 1.2 V range is 1.03 mV/mA with the extracted
-core (`sense` bench below) against a target of 0.3 mV/mA (design failure
-notes 1.23 and 1.24). The cascodes that keep the thick-oxide devices within
-their rating raised the typical output error from 1.26 % to 1.40 % and the
-peak bias-loop gain from -3.73 dB to -1.63 dB (notes 2.1 and 2.2). The trim
-bench restarts a sample whose ngspice stalls in the Icarus hand-over (1.22).
+The adaptive-bias loop never reaches 0 dB, so its phase margin reads
+180 degrees, and it is judged by its gain margin and its least distance from
+-1, which the stability bench prints for both loops. Two of the five output
+fingers of the mirror are filtered (section 3), which raised the bias loop's
+gain margin at the slow corner and 20 mA from 1.9 dB to 7.2 dB and cost
+about 14 mV of undershoot at the fast corner. The plan's design budget of
+10 dB is not reached, and neither is its budget of 55 degrees of main-loop
+margin at mid load (design failure notes 1.23 and 3.11). The load regulation
+on the 1.2 V range is 1.03 mV/mA with the extracted core (`sense` bench
+below) against a target of 0.3 mV/mA (note 1.24). The search rounds, because
+FBN is placed half a unit below its tap. At the typical corner the eight
+samples end -2.17 to +3.78 mV from 1.2 V (mean +0.67 mV), where the
+truncating search of the previous string ended 0 to 3.9 mV low.
 
 The `sense` bench (`make sense`, typical corner, extracted core, 2026-12-25) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
@@ -100,7 +106,11 @@ The core, `ecm_buffer` and `abl_mirror`, is drawn by one Magic script each
 (`layout/ecm_buffer.tcl`, `layout/abl_mirror.tcl`). The input pair and the
 beta pair are placed in common centroid with dummy fingers, and the 2.5:1
 PMOS mirror is one row of seven equal 2 um fingers with the two of the
-diode at the centre (V V D V D V V) and a dummy at each end. Cascodes on a
+diode at the centre and a dummy at each end (X W V D W D V W X). Two output
+fingers (V) take their gate through 200 kOhm of rhigh and 1.2 pF of MIM
+capacitor, a pole near 0.66 MHz that damps the adaptive-bias loop, and the
+other three (W) stay on the diode's gate, so that the tail still follows a
+fast load step. Cascodes on a
 bias of the buffer's own hold VIN off the pull-downs and off the mirror's
 NMOS, so that no thick-oxide device sees more than 3.3 V while a range
 change holds the pass gate at VIN (`make stress`, doc/verification.rst). The other
@@ -108,20 +118,20 @@ blocks remain schematics. Route loads between blocks (VG, VR, TAIL, FB and
 ISENSE) are estimated on the hand-written top level, so drawing a leaf
 removes only its own wiring.
 
-The figures below come from `signoff run signoff/belay_core.toml` of
-2026-12-25 (SIGNOFF PASS), on the extracted layout.
+The figures below come from `signoff run signoff/belay_core.toml` in the
+CI run of commit 1ba78a1 (SIGNOFF PASS), on the extracted layout.
 
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
 | ecm_buffer | 5847 um2 | 376 fF | clean | match |
-| abl_mirror | 386 um2 | 47 fF | clean | match |
+| abl_mirror | 3359 um2 | 81 fF | clean | match |
 
 The row `core_offset` runs the extracted core with the pass devices as a
 unity-gain follower at 1 mA, started 100 mV low, and reads |VOUT - VREF|
-at the end of 300 us. It is 0.04 to 5.47 mV over 8 mismatch samples at each
+at the end of 300 us. It is 0.33 to 5.37 mV over 8 mismatch samples at each
 of the three corners (limit 12 mV). The project's own rule scripts
 (`make rules`, LU.b and the wide-metal spacing rules) found no violation in
-either cell in the CI run of 2026-12-25.
+either cell in the same run.
 
 ![ecm_buffer](doc/img/ecm_buffer.png)
 ![abl_mirror](doc/img/abl_mirror.png)
@@ -149,13 +159,15 @@ yet.
 
 The project needs the sign-off command `signoff`, which is installed on the
 project's machines, together with xschem, ngspice with XSPICE and d_cosim,
-Icarus Verilog, Yosys, Magic, the klayout Python module (`$PYTHON_EXE`) and
-the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
-last line reads SIGNOFF PASS is signed off. CI (`.ci/run`) runs both
-configurations whole, the rule scripts and the tests. On a clean clone of
-commit 76bdab0 with an empty HOME it took 33.7 minutes on 8 cores on
-2026-12-25, over the 30 minutes that CI is allowed, and ended with exit 1:
-belay_core passed, the rule scripts found no violation and the 157 tests
-passed, but typical trim sample 8 of belay_rail stalled in the Icarus
-hand-over in all six attempts (design failure note 2.14). Items that are
-still open are listed in `signoff/pending`, which CI prints.
+Verilator and a C++ compiler (the trim search runs trim_sar as a Verilator
+library through ngspice's `vlnggen`), Icarus Verilog, Yosys, Magic, the
+klayout Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+CI (`.ci/run`) runs both configurations whole, the rule scripts and the
+tests. On a clean clone of commit 1ba78a1 with an empty HOME it
+took 18.1 minutes (1084 s) on 8 cores on 2026-12-25 and ended with exit 0:
+belay_core SIGNOFF PASS, belay_rail SIGNOFF OPEN with only the rows of the
+model, the logic bench and the flow open, no violation from the rule scripts
+and 167 tests passed. The trim runs are single-threaded, so a 2-core machine
+will take about four times as long. Items that are still open are listed in `signoff/pending`,
+which CI prints.
