@@ -20,8 +20,20 @@ circuit was mended, and the crossings and the stress run were made again on
 commit 6d02c71. The trim run was made again on the mended comparator of
 commit 9fd3796, which does not yet hold the cascodes of the core or the new
 ladder. The trim of the final circuit is judged by the 24 samples of the
-sign-off row. The targets, their commands and their netlists are listed in
-the following table.
+sign-off row.
+
+After the bias loop was damped, the string redrawn and the search logic
+moved to Verilator, the crossings and the stress run were made again on
+commit 1ba78a1 with ``make crossings JOBS=6`` and ``make stress``. Section 2
+gives the crossings of that run. The stress run gave no device over the
+documented rating at either corner, the worst being 3.191 V across gate and
+drain of fb_ladder MP_DRVB[5] at ss_cold, with 57 devices over the model
+cards' 3.0 V SOA thresholds at ss_cold and 1 at the fast corner, and the 12
+shifter inputs of 0.45 um at 1.325 V at most. The tables of section 3 are
+those of the earlier run on commit 6d02c71. The 32-sample trim run of
+section 4 was not repeated, so it describes the string of 666 units, the
+truncating search and the Icarus co-simulation. The targets, their commands
+and their netlists are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +43,9 @@ the following table.
      - Command as run
      - Netlist
    * - crossings
-     - ``make crossings JOBS=3``, which runs ``signoff sim
+     - ``make crossings JOBS=6``, which runs ``signoff sim
        benches/crossings/crossings.toml core blk_fb_ladder
-       blk_trim_comparator quiescent loadstep --corner C -j 3`` for each
+       blk_trim_comparator quiescent loadstep --corner C -j 6`` for each
        crossing C
      - ``quiescent`` and ``loadstep``: extracted core, the rest as
        schematics. ``core``: extracted core with the deck's own pass
@@ -109,13 +121,13 @@ its own and is covered by the regulator benches.
 2.2 Results
 -----------
 
-Of the 28 runs, 26 gave their figures. The two runs of the 1.8 V range at
-ff_hot (2.0 V input, 105 C) found no operating point (section 2.3). The
-regulator and core figures are listed in the following table with the
-specification's limits. The output error has two rows, 1.5 % at the typical
-corner alone and 3 % at every corner. The quiescent row is set at the typical
-corner only and the efficiency row is a stretch row, so neither gates a
-crossing.
+All 44 runs of commit 1ba78a1 gave their figures, the 1.8 V range at ff_hot
+(2.0 V input, 105 C) included. The regulator and core figures are listed in
+the following table with the specification's limits, from the load steps at
+the default 100 mOhm. The output error has two rows, 1.5 % at the typical
+corner alone and 3 % at every corner. The quiescent row is set at the
+typical corner only and the efficiency row is a stretch row, so neither
+gates a crossing.
 
 .. list-table::
    :header-rows: 1
@@ -136,31 +148,31 @@ crossing.
      - 12
    * - Output error (%)
      - 1.2 V
-     - 1.16
-     - **1.79**
-     - 1.38
-     - 1.42
+     - 1.18
+     - **1.81**
+     - 1.41
+     - 1.44
      - 3 (1.5 at typ)
    * - Output error (%)
      - 1.8 V
-     - 1.02
-     - no value
-     - 1.24
+     - 0.96
+     - **1.95**
      - 1.27
+     - 1.30
      - 3 (1.5 at typ)
    * - Undershoot (mV)
      - 1.2 V
-     - 25.4
-     - 38.9
-     - 30.8
-     - 31.0
+     - 33.3
+     - 54.7
+     - 41.4
+     - 41.7
      - 60
    * - Undershoot (mV)
      - 1.8 V
-     - 26.7
-     - no value
-     - 31.1
-     - 31.4
+     - 33.8
+     - 55.5
+     - 41.8
+     - 42.2
      - 60
    * - Efficiency (%)
      - 1.2 V
@@ -172,21 +184,21 @@ crossing.
    * - Efficiency (%)
      - 1.8 V
      - 99.52
-     - no value
+     - 99.44
      - 99.52
      - 99.52
      - 99.7 (stretch)
    * - Quiescent current (uA)
      - 1.2 V
-     - 3.72
+     - 3.73
      - 3.34
      - 3.58
-     - 3.55
+     - 3.54
      - 5 (typ row)
    * - Quiescent current (uA)
      - 1.8 V
-     - 4.16
-     - no value
+     - 4.17
+     - 3.71
      - 3.97
      - 3.93
      - 5 (typ row)
@@ -200,10 +212,14 @@ crossing.
    * - VDDL current at 10 uA load (nA)
      - 1.8 V
      - 1.22
-     - no value
+     - 107
      - 5.3
      - 5.4
      - none
+
+The undershoot row also runs at 20 and 200 mOhm. Its worst case at each
+crossing is on the 1.8 V range at 20 mOhm: 34.8 mV (ss_cold), 56.7 mV
+(ff_hot), 42.8 mV (sf_typ) and 43.2 mV (fs_typ).
 
 The block benches print one pass figure each, ``forced_ok`` for the ladder
 (FB held on its nominal tap while VDDL is absent) and ``wrong_decisions`` for
@@ -226,10 +242,10 @@ reference in the following table.
      - 1
      - 1
    * - fb_ladder VDDL-good threshold (V)
-     - 0.964
-     - 0.760
-     - 0.868
-     - 0.832
+     - 0.965
+     - 0.763
+     - 0.869
+     - 0.833
      - none
    * - fb_ladder VIN current, quiet (uA)
      - 0.199
@@ -238,22 +254,22 @@ reference in the following table.
      - 0.149
      - none
    * - fb_ladder full-scale settling (us)
-     - 12.9
-     - 13.9
-     - 14.6
-     - 16.4
+     - 12.6
+     - 13.7
+     - 15.0
+     - 15.6
      - none
    * - fb_ladder worst ratio error, 1.2 V range (%)
+     - 0.061
+     - 0.041
      - 0.030
-     - 0.020
-     - 0.028
-     - 0.024
+     - 0.037
      - none
    * - fb_ladder worst ratio error, 1.8 V range (%)
-     - 0.039
-     - 0.036
-     - 0.039
-     - 0.035
+     - 0.167
+     - 0.096
+     - 0.024
+     - 0.033
      - none
    * - trim_comparator wrong_decisions
      - 0
@@ -286,26 +302,19 @@ reference in the following table.
 No block stops working at a crossing where it has an operating point. The
 following cases are written down.
 
-- ff_hot, 1.8 V range: the quiescent and loadstep decks stop in their
-  operating point (timestep too small in the transient operating point),
-  with the string's r3_cmc units reported beyond vmax. At 2.0 V input the
-  1.8 V range leaves the pass device 0.2 V, so the start values of the shared
-  include, set for a load of a few milliamperes and a gate 0.8 V below VIN,
-  are far from the solution. The first run of these crossings, before the
-  cascodes and the new ladder, converged there. In hand reruns of the
-  quiescent deck as an operating point alone, the point converged in two
-  cases: with the start values of the cascode sources and the mirror nodes
-  left out, and with all eight new start values left out and the rail
-  started 0.23 V below VIN. Reruns with all eight left out at the present
-  rail start, with the cascode bias started 0.3 V below VIN and with VG
-  started 1.2 V below VIN were stopped unfinished. The
-  transient was not rerun and the shared start include was not changed, so
-  the case is listed in ``signoff/pending``.
-- ff_hot, 1.2 V range: the output error is 1.79 %. This meets the 3 % row of
-  every corner but exceeds the 1.5 % that the specification sets at the
-  typical corner alone. The miss comes from the load regulation, made worse
-  at the hot fast corner with 2.0 V input.
-- Every crossing: the current efficiency is 99.52 to 99.54 % against the
+- ff_hot, 1.8 V range: the quiescent and loadstep decks, which found no
+  operating point with the string of 666 units, converge with the redrawn
+  string of 97 devices and its start include of 265 values
+  (doc/failures.rst, 3.5).
+- ff_hot: the output error is 1.81 % on the 1.2 V range and 1.95 % on the
+  1.8 V range. This meets the 3 % row of every corner but exceeds the 1.5 %
+  that the specification sets at the typical corner alone. The miss comes
+  from the load regulation, made worse at the hot fast corner with 2.0 V
+  input.
+- ff_hot: the undershoot at 20 mOhm on the 1.8 V range is 56.7 mV against
+  60 mV. The filter that damps the bias loop delays part of the tail's rise
+  (doc/failures.rst, 3.11).
+- Every crossing: the current efficiency is 99.44 to 99.54 % against the
   99.7 % stretch target, as at the CI corners.
 - ff_hot: the comparator's kickback figure is 370 uV. It comes at the SAMPLE
   edge from the gate leakage of the wide input pair (doc/failures.rst, 2.5),
@@ -648,17 +657,13 @@ The items that remain are gathered in the following table and listed in
      - Case
      - Figure
      - Section
-   * - No operating point on the 1.8 V range
-     - ff_hot, quiescent and loadstep
-     - no value
-     - 2.3
    * - Output error above the typical-only row
-     - ff_hot, 1.2 V range, 20 mA
-     - 1.79 % (1.5 % at typical, 3 % met)
+     - ff_hot, both ranges, 20 mA
+     - 1.81 % and 1.95 % (1.5 % at typical, 3 % met)
      - 2.3
    * - Current efficiency (stretch)
      - every crossing
-     - 99.52 to 99.54 % (99.7 %)
+     - 99.44 to 99.54 % (99.7 %)
      - 2.3
    * - Shifter inputs below the rated length
      - 12 fb_ladder devices at 0.45 um
