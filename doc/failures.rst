@@ -628,7 +628,9 @@ Verilator (note 3.1).
 
 The failures below were met while the bias loop was damped, the search
 logic was moved to Verilator and the feedback string was redrawn. Figures
-are from one-corner runs of ``signoff sim`` unless a run is named.
+are from one-corner runs of ``signoff sim`` unless a run is named, with the
+drawn core extracted and the other blocks as schematics unless a note names
+the schematic core or a block alone.
 
 3.1 Trim samples stalled in the Icarus hand-over
 ------------------------------------------------
@@ -778,9 +780,10 @@ In the same run, fast sample 3 found no operating point in its first hold
 run (3.6 V, 105 C), while its second hold run, at the nominal code,
 converged. By hand the operating point at code +1 failed at 105 C and at
 27 C, and at 3.3 V as well, while the one at code 0 converged by Newton
-alone. Adding start values for the selector trees moved the failure to
-other samples. The hold run now starts at the nominal code, whose
-operating point converged in every sample, reads the untrimmed output at
+alone. With start values added for the selector trees and the mirror
+gates, two of three fast samples still failed there. The hold run now
+starts at the nominal code, whose operating point converged in every
+sample that was run, reads the untrimmed output at
 100 us, switches the TRIM pins to the found code with 100 ns edges and reads
 the trimmed output at 200 us. The bench fails a sample whose output moves
 more than half a step in the last 5 us of either window. Typical and fast

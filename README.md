@@ -76,26 +76,32 @@ CI prints.
 The adaptive-bias loop never reaches 0 dB, so its phase margin reads
 180 degrees, and it is judged by its gain margin and its least distance from
 -1, which the stability bench prints for both loops. Two of the five output
-fingers of the mirror are filtered (section 3), which raised the bias loop's
-gain margin at the slow corner and 20 mA from 1.9 dB to 7.2 dB and cost
-about 14 mV of undershoot at the fast corner. The plan's design budget of
+fingers of the mirror are filtered (section 3). That raised the bias loop's
+gain margin at the slow corner and 20 mA from 1.9 dB, read in the design
+review's rerun of the previous circuit, to 7.2 dB in this run. At the fast
+corner, 1.8 V range and 20 mOhm the undershoot rose from 42.1 mV in that
+rerun to 55.8 mV here, both with the extracted core. The gain margin in
+mismatch was drawn at 20 mA and 200 mOhm, the worst point before the
+filter, and not at fast, 1 mA, 20 mOhm, the worst nominal point now. The plan's design budget of
 10 dB is not reached, and neither is its budget of 55 degrees of main-loop
 margin at mid load (design failure notes 1.23 and 3.11). The load regulation
-on the 1.2 V range is 1.03 mV/mA with the extracted core (`sense` bench
-below) against a target of 0.3 mV/mA (note 1.24). The search rounds, because
+on the 1.2 V range is 1.03 mV/mA with the extracted core (1.2034 V at
+10 uA and 1.1829 V at 20 mA in the `sense` run below) against a target of 0.3 mV/mA (note 1.24). The search rounds, because
 FBN is placed half a unit below its tap. At the typical corner the eight
-samples end -2.17 to +3.78 mV from 1.2 V (mean +0.67 mV), where the
-truncating search of the previous string ended 0 to 3.9 mV low.
+samples of this run end -2.17 to +3.78 mV from 1.2 V (mean +0.67 mV),
+where the truncating search of the previous string ended 0 to 3.9 mV low in
+the CI run that the design review read.
 
-The `sense` bench (`make sense`, typical corner, extracted core, 2026-12-25) measures
+The `sense` bench (`signoff sim signoff/belay_rail.toml sense --corner typ`,
+extracted core, the other blocks as schematics, circuit of commit 1ba78a1) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
 It gives the replica current I55 x M / Io and the tail boost Iv / I55 shown
 below.
 
 | Load | I55 x M / Io | Iv / I55 |
 |---|---|---|
-| 10 uA | 1.076 | 2.56 |
-| 100 uA | 1.002 | 2.52 |
+| 10 uA | 1.076 | 2.57 |
+| 100 uA | 1.002 | 2.53 |
 | 1 mA | 0.991 | 2.48 |
 | 5 mA | 0.990 | 2.46 |
 | 20 mA | 0.989 | 2.43 |
@@ -168,6 +174,7 @@ tests. On a clean clone of commit 1ba78a1 with an empty HOME it
 took 18.1 minutes (1084 s) on 8 cores on 2026-12-25 and ended with exit 0:
 belay_core SIGNOFF PASS, belay_rail SIGNOFF OPEN with only the rows of the
 model, the logic bench and the flow open, no violation from the rule scripts
-and 167 tests passed. The trim runs are single-threaded, so a 2-core machine
-will take about four times as long. Items that are still open are listed in `signoff/pending`,
-which CI prints.
+and 167 tests passed. The runs are single-threaded, so a 2-core machine
+takes about four times as long, about 72 minutes, within the 120 minutes
+after which CI is cut off. Items that are still open are listed in
+`signoff/pending`, which CI prints.
