@@ -176,5 +176,7 @@ belay_core SIGNOFF PASS, belay_rail SIGNOFF OPEN with only the rows of the
 model, the logic bench and the flow open, no violation from the rule scripts
 and 167 tests passed. The runs are single-threaded, so a 2-core machine
 takes about four times as long, about 72 minutes, within the 120 minutes
-after which CI is cut off. Items that are still open are listed in
+after which CI is cut off. A second CI run on a clean clone of commit
+b305a8b, which changed only records and a comment, took 17.2 minutes (1029
+s) and ended the same way. Items that are still open are listed in
 `signoff/pending`, which CI prints.
