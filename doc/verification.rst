@@ -31,8 +31,9 @@ drain of fb_ladder MP_DRVB[5] at ss_cold, with 57 devices over the model
 cards' 3.0 V SOA thresholds at ss_cold and 1 at the fast corner, and the 12
 shifter inputs of 0.45 um at 1.325 V at most. The tables of section 3 are
 those of the earlier run on commit 6d02c71. The 32-sample trim run of
-section 4 was not repeated, so it describes the string of 666 units, the
-truncating search and the Icarus co-simulation. The targets, their commands
+section 4 was made again on commit 51a6594, which holds the circuit of
+commit 1ba78a1, with the string of 97 devices and the rounding search in
+Verilator. The targets, their commands
 and their netlists are listed in the following table.
 
 .. list-table::
@@ -58,7 +59,7 @@ and their netlists are listed in the following table.
      - ``make trim32 JOBS=2``, which runs ``signoff sim
        signoff/belay_rail.toml trim --corner typ --samples 32 --seed 1 -j
        2``
-     - extracted core, the rest as schematics, trim_sar in Icarus
+     - extracted core, the rest as schematics, trim_sar in Verilator
 
 Each target prints its table into ``build/`` and exits non-zero when it
 finds a miss or a run without a value. The crossings still do, for the
@@ -559,21 +560,24 @@ was tried again with the cascodes in place, at 2.7 um by 0.6 um, on
 4. Trim distribution
 ====================
 
-The trim bench searches the 5-bit code with trim_sar in Icarus at 27 C,
-3.3 V input and 1.2 V VDDL on the 1.2 V range at 1 mA, holds the found code,
-and reports the output error with the code (``error_mv``) and with the
-nominal code (``untrimmed_mv``). One code moves the output by about 3.6 mV.
-The run drew 32 mismatch samples at the typical corner with seed 1, and
-``measure/trim_stats.py`` prints their distribution.
+The trim bench searches the 5-bit code with trim_sar, run as a Verilator
+library in ngspice, at 27 C, 3.3 V input and 1.2 V VDDL on the 1.2 V range
+at 1 mA. It then holds the found code in the same transient and reports the
+output error with the code (``error_mv``) and with the nominal code
+(``untrimmed_mv``). One code moves the output by about 3.6 mV. FBN is placed
+half a unit below its tap, so the search rounds to the nearest code. The
+run drew 32 mismatch samples at the typical corner with seed 1
+(``make trim32 JOBS=2`` on commit 51a6594, whose circuit is that of commit
+1ba78a1), and ``measure/trim_stats.py`` prints their distribution. The
+drawn core is extracted, and the ladder and comparator are schematics.
 
 4.1 Statistics
 --------------
 
 All 32 samples gave figures, and none exceeds the 18 mV limit. The trim
-moved the output away from 1.2 V in 3 of them. Their distribution is
-summarized in the following table, beside the first run on the old
-comparator (31 of 32 samples). Both figures are magnitudes as the bench
-prints them. The signed trimmed error is the held output less 1.2 V.
+moved the output away from 1.2 V in 5 of them. Their distribution is
+summarized in the following table. Both figures are magnitudes as the bench
+prints them, and the signed trimmed error is the held output less 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -583,31 +587,26 @@ prints them. The signed trimmed error is the held output less 1.2 V.
      - Sigma
      - Worst
      - Worst sample
-     - First run, mean and sigma
    * - error_mv (mV)
-     - 1.64
      - 1.33
-     - 5.27
-     - 10030
-     - 4.51, 2.64
+     - 1.19
+     - 4.82
+     - 10006
    * - Trimmed error, signed (mV)
-     - -1.41
-     - 1.58
-     - -5.27
-     - 10030
-     - -1.14, 5.16
+     - +0.29
+     - 1.77
+     - -4.82
+     - 10006
    * - untrimmed_mv (mV)
-     - 2.75
-     - 1.92
-     - 6.97
-     - 10003
-     - 2.67, 1.89
+     - 3.63
+     - 2.86
+     - 10.27
+     - 10032
    * - code
-     - -0.06
-     - 0.80
-     - -2
-     - 10005
-     - -0.03, 1.66
+     - +0.88
+     - 1.07
+     - +3
+     - 10007, 10032
 
 The errors fall into 2 mV bins as counted in the following table.
 
@@ -618,30 +617,36 @@ The errors fall into 2 mV bins as counted in the following table.
      - error_mv
      - untrimmed_mv
    * - 0 to 2
-     - 24
-     - 15
+     - 23
+     - 11
    * - 2 to 4
-     - 5
-     - 7
+     - 8
+     - 8
    * - 4 to 6
-     - 3
-     - 9
+     - 1
+     - 4
    * - 6 to 8
+     - 0
+     - 6
+   * - 8 to 10
+     - 0
+     - 2
+   * - 10 to 12
      - 0
      - 1
 
 4.2 Observations
 ----------------
 
-- The SAR keeps the highest code whose output is still below 1.2 V, so the
-  quantization error reaches one step (3.6 mV) below 1.2 V rather than half a
-  step, which is the signed mean of -1.41 mV. Samples 10013, 10018 and 10019
-  started just above 1.2 V and ended farther away with every decision right.
-- Two decisions of the 160 were wrong, at +157 uV (10008) and -540 uV
-  (10030) of FBN less TARGET. The comparator's offset is 0.62 mV RMS in 8
-  samples of its own bench.
-- Sample 10025, which stopped at 317.6 us in the first run, completes at code
-  +1 with 1.74 mV.
+- The signed mean of +0.29 mV shows the rounding search. The earlier
+  truncating search on the string of 666 units ended -1.41 mV on average.
+- Eleven decisions of the 160 went the wrong way, all with FBN within
+  0.8 mV of TARGET, which is within the comparator's offset of 0.62 mV RMS
+  in 8 samples of its own bench. Sample 10006 took its fourth decision
+  wrong at -687 uV and ended at code +1, 4.82 mV below 1.2 V, where code +2
+  would have left about 1.2 mV.
+- No sample printed a stall, a restart or a held-output motion
+  (``hold_motion_uv`` is 0 in every sample).
 
 5. Open items
 =============
