@@ -142,7 +142,7 @@ module trim_sar_tb;
     task automatic run_case(input string name, input int expected, input int low, input real position);
         real low_fbn;
         real high_fbn;
-        real found;
+        real start_fbn;
         bit  low_settled;
         bit  high_settled;
         bit  settled;
@@ -154,7 +154,7 @@ module trim_sar_tb;
         target = low_fbn + position * (high_fbn - low_fbn);
 
         calibrating = 1'b0;
-        settle(found, settled);
+        settle(start_fbn, settled);
         check_reset();
 
         // Reset and start change in the clock's low phase
