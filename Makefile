@@ -158,6 +158,57 @@ trim32: netlist sar gds
 	exit $$(( sim || stats ))
 
 # ----------------------------------------------------------------------------
+# Datasheet runs and plots
+# ----------------------------------------------------------------------------
+
+PLOTS       := benches/plots/plots.toml
+VENV        := build/venv
+PLOT        := $(VENV)/bin/python doc/plots.py
+PLOT_RUNS   := build/plots
+STEP_RUN    ?= $(PLOT_RUNS)/step
+PSRR_RUN    ?= $(PLOT_RUNS)/psrr
+IDLE_RUN    ?= $(PLOT_RUNS)/quiescent
+STAB_RUN    ?= $(PLOT_RUNS)/stab
+TRIM_RUN    ?= build/trim32
+
+.PHONY: plots plot-runs range
+
+# matplotlib is not on the project's machines, so it goes into a venv under
+# build/, without the pip cache, which an empty HOME would not hold
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q matplotlib
+	@touch $@
+
+# Draws from the folders of make plot-runs and make trim32, or from the
+# folders named by STEP_RUN, PSRR_RUN, IDLE_RUN, STAB_RUN and TRIM_RUN
+plots: $(VENV)/.installed
+	@for run in $(STEP_RUN) $(PSRR_RUN) $(IDLE_RUN) $(STAB_RUN) $(TRIM_RUN); do \
+	    test -d $$run || { echo "make plots: $$run is missing, see make plot-runs and make trim32"; exit 1; }; \
+	done
+	$(PLOT) step $(STEP_RUN) doc/img/load_step.png
+	$(PLOT) psrr $(PSRR_RUN) doc/img/psrr.png
+	$(PLOT) loops $(STAB_RUN) doc/img/loop_gain.png
+	$(PLOT) trim $(TRIM_RUN) doc/img/trim_error.png
+	@set -o pipefail; $(PLOT) fom $(STEP_RUN) $(IDLE_RUN) | tee build/fom.txt
+
+plot-runs: netlist gds
+	@mkdir -p $(PLOT_RUNS)
+	signoff sim $(PLOTS) step_wave --corner typ --at vsel=0,1 --at esr=0.02,0.2 -j 2 --out $(PLOT_RUNS)/step
+	signoff sim $(PLOTS) psrr_sweep --corner typ --at iload=10u,20m --at esr=0.02,0.2 -j 2 --out $(PLOT_RUNS)/psrr
+	signoff sim $(PLOTS) quiescent --corner typ -j 2 --out $(PLOT_RUNS)/quiescent
+	signoff sim $(CONFIG) stab --corner typ,slow --samples 0 --at iload=10u,20m --at esr=0.02,0.2 \
+	    --at vsel=0 -j 2 --out $(PLOT_RUNS)/stab
+
+# A downward change at 10 uA runs about 30 ms of simulated time
+range: netlist gds $(VENV)/.installed
+	@set -o pipefail; mkdir -p build; \
+	signoff sim $(PLOTS) range --corner typ --at vsel=0,1 --at iload=10u,1m,20m -j 2 --out build/range 2>&1 \
+	    | tee build/range.log; sim=$$?; \
+	$(PLOT) ranges build/range | tee build/range.txt; table=$$?; \
+	exit $$(( sim || table ))
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
