@@ -64,7 +64,7 @@ Condition                      Range             Note
 ============================== ================= =========================
 Input supply VIN               2.0 to 3.6 V
 Logic supply VDDL              1.08 to 1.32 V    on time or late
-Junction temperature           -40 to 105 C
+Temperature                    -40 to 105 C
 Load current                   10 uA to 20 mA
 Output capacitor               470 nF            external
 Output capacitor ESR           20 to 200 mOhm
@@ -96,8 +96,8 @@ b305a8b, extracted core with the other blocks as schematics.
 =================================== ================================ ========== ======== ======== ======== =====================
 Parameter                           Conditions                       Limit      typ      slow     fast     Status
 =================================== ================================ ========== ======== ======== ======== =====================
-Output error, untrimmed             10 uA and 20 mA, typical only    1.5 %      1.42 %   ..       ..       met
-Output error, untrimmed             10 uA and 20 mA                  3 %        1.42 %   1.34 %   1.72 %   met
+Output error, untrimmed             10 uA and 20 mA, typical only    1.5 %      1.42     ..       ..       met
+Output error, untrimmed             10 uA and 20 mA                  3 %        1.42     1.34     1.72     met
 Undershoot                          10 uA to 20 mA, 100 ns edges     60 mV      42.95    36.15    55.85    met
 Main-loop phase margin              10 uA and 20 mA                  45 deg     55.2     54.5     56.3     met
 Bias-loop phase margin              10 uA and 20 mA                  45 deg     note 1   note 1   note 1   met, note 1
@@ -106,7 +106,7 @@ Quiescent current                   10 uA load, typical only         5 uA       
 Output at 2.0 V input               1.8 V range, 20 mA, slow only    1.75 V     ..       1.776    ..       met
 PSRR at 1 MHz                       20 mA, 1.2 V range, 3.3 V input  30 dB      48.45    48.08    49.28    met
 Trimmed error                       1.2 V range, 1 mA, 8 samples     18 mV      3.78     4.18     3.56     met
-Untrimmed error                     1.2 V range, 1 mA, 8 samples     reported   8.21     7.74     9.64     reported
+Untrimmed error                     1.2 V range, 1 mA, 8 samples     none (mV)  8.21     7.74     9.64     reported
 Current efficiency                  20 mA                            99.7 %     99.52    99.46    99.52    missed (stretch)
 Line regulation                     VIN 2.0 to 3.6 V                 5 mV/V     0.48     0.54     0.43     met (stretch)
 =================================== ================================ ========== ======== ======== ======== =====================
@@ -119,8 +119,9 @@ The quiescent current includes the bench bias and the ladder. It is 3.56 uA
 on the 1.2 V range and 3.95 uA on the 1.8 V range. The current efficiency
 misses its stretch target, because the regulator draws 95 uA (1.2 V range)
 and 97 uA (1.8 V range) beside a 20 mA load at the typical corner, and
-108 uA at the slow corner, against the 60 uA that 99.7 % allows. The rows of the
-real-number model and of the trim logic are given in sections 13 and 14.
+108 uA at the slow corner, against the 60 uA that 99.7 % allows. The rows
+of the real-number model and of the trim logic are given in sections 13
+and 14.
 
 5. Stability
 ============
@@ -160,8 +161,9 @@ gain margin is 6.25 dB and its least distance from -1 is 0.513 (fast, 1 mA,
 
 The loop gain of both loops is plotted below for the typical and slow
 corners on the 1.2 V range. It is drawn by ``doc/plots.py loops`` from the
-Tian probe files (``main_loop.txt``, ``bias_loop.txt``) of the sign-off
-run's stability bench, extracted core.
+Tian probe files (``main_loop.txt``, ``bias_loop.txt``) of the stability
+bench as run by ``make plot-runs`` (section 15), extracted core. That run
+repeats the sign-off run's margins at its eight points.
 
 .. image:: img/loop_gain.png
 
@@ -169,8 +171,8 @@ run's stability bench, extracted core.
 ===========================
 
 The output at 10 uA and at the end of 300 us at 20 mA is read by the
-load-step bench of the sign-off run, and it is the same at every ESR. The load regulation over
-the 19.99 mA step is given in the following table.
+load-step bench of the sign-off run, and it is the same at every ESR. The
+load regulation over the 19.99 mA step is given in the following table.
 
 ======== ================ ================ ================
 Range    typ              slow             fast
@@ -192,7 +194,23 @@ on both ranges at both ESR extremes.
 
 .. image:: img/load_step.png
 
-STEP_TABLE
+The peaks of the waveforms are given in the following table. The
+undershoot is taken from the value before the step and the overshoot on
+release from the value at the end of 20 mA. The undershoot equals that of
+the sign-off run's load-step row at the same points.
+
+======== ======== ================ ================ ================
+Range    ESR      Undershoot (mV)  Overshoot (mV)   Peak to peak (mV)
+======== ======== ================ ================ ================
+1.2 V    20 mOhm  42.4             22.6             44.5
+1.2 V    200 mOhm 41.1             21.9             42.6
+1.8 V    20 mOhm  43.0             30.9             43.0
+1.8 V    200 mOhm 41.5             30.9             41.5
+======== ======== ================ ================ ================
+
+On release the 1.2 V output passes its 10 uA value by 2.1 mV at
+20 mOhm, and the 1.8 V output returns to its 10 uA value without passing
+it.
 
 7. Power-supply rejection
 =========================
@@ -203,7 +221,20 @@ by the ``psrr_sweep`` bench at the typical corner on the 1.2 V range
 (``make plot-runs``), and its values at a few frequencies are given in the
 following table.
 
-PSRR_TABLE
+=========== ================ ================ ================ ================
+Frequency   10 uA, 20 mOhm   10 uA, 200 mOhm  20 mA, 20 mOhm   20 mA, 200 mOhm
+=========== ================ ================ ================ ================
+1 kHz       67.4 dB          67.4 dB          62.8 dB          62.8 dB
+10 kHz      48.8 dB          48.9 dB          47.1 dB          47.1 dB
+100 kHz     73.6 dB          73.5 dB          46.7 dB          46.7 dB
+1 MHz       96.9 dB          95.7 dB          48.5 dB          49.5 dB
+10 MHz      104.7 dB         90.5 dB          68.1 dB          53.7 dB
+=========== ================ ================ ================ ================
+
+The least PSRR over the sweep is 42.9 dB near 32 kHz at 20 mA, where the
+loop gain has fallen and the output capacitor does not yet shunt the
+ripple. At 1 MHz the values equal those of the sign-off run's PSRR row at
+the typical corner.
 
 .. image:: img/psrr.png
 
@@ -238,7 +269,7 @@ When SEL18 changes, the output moves to the new range. An upward change is
 driven by the pass device. A downward change waits for the load and the
 ladder to discharge the output capacitor, because the pass device cannot
 sink current, so it takes about 0.6 V x 470 nF divided by the load current.
-The times from the SEL18 edge (its mid level, 10 ns edge behind 1 kOhm) to
+The times from the SEL18 edge (its mid level, 100 ns edge behind 1 kOhm) to
 the last entry of VOUT into 2 % of its new value are given in the following
 table. They come from the ``range`` bench at the typical corner
 (``make range``, section 15).
@@ -303,7 +334,25 @@ Co x dVo,pp / dIo weighted by the idle current per unit of load step. The
 reference design reports 4 ps with 470 nF, 25 mV, 0.9 uA and 50 mA. The
 inputs for belay-rail are given in the following table.
 
-FOM_TABLE
+================================ ================== ==================
+Input                            belay-rail         Reference design
+================================ ================== ==================
+Co                               470 nF             470 nF
+dVo,pp                           44.5 mV            25 mV
+IQ,min                           3.56 uA            0.9 uA
+dIo                              19.99 mA           50 mA
+FOM                              186.5 ps           4 ps
+================================ ================== ==================
+
+dVo,pp is the peak to peak of the 1.2 V output at 20 mOhm over both edges
+of the ``step_wave`` run (section 6), and IQ,min the quiescent current at
+10 uA on the 1.2 V range from the ``quiescent`` bench of ``make plot-runs``,
+equal to the sign-off run's. Both are typical. ``doc/plots.py fom`` computes
+the figure. With the reference's own inputs the formula gives 4.2 ps, so
+belay-rail's figure is 44 times the reference's. The load step, 2.5 times
+smaller, enters squared and gives a factor of 6.3, the idle current, which
+includes the bench bias and the ladder, a factor of 4.0, and the peak to
+peak a factor of 1.8.
 
 12. Layout
 ==========
@@ -342,12 +391,11 @@ with the transistors. The specification holds the model's undershoot within
 20 % of the transistors at the typical corner. The comparison is given in
 the following table.
 
-========================= ============= ============= ========== ========
-Case                      Model (mV)    Transistors   Error      Status
-========================= ============= ============= ========== ========
-1.2 V range, typ
-1.8 V range, typ
-========================= ============= ============= ========== ========
+=========================== ============ ================ ================ ======= ========
+Case                        Model (mV)   Transistors (mV) Difference (%)   Limit   Status
+=========================== ============ ================ ================ ======= ========
+10 uA to 20 mA step, typ                                                   20 %
+=========================== ============ ================ ================ ======= ========
 
 14. Trim logic
 ==============
@@ -368,7 +416,6 @@ Unknown outputs after reset      0
 Worst setup slack                0 ns
 Worst hold slack                 0 ns
 Detailed-route violations        0
-Core area of the logic           none
 ================================ ========= ========= ========
 
 15. Runs
@@ -382,7 +429,7 @@ Run                Command                                          Sections    
 sign-off, b305a8b  ``signoff run signoff/belay_rail.toml`` in CI    4, 5, 6, 8, 10, 11          note 2
 core, 1ba78a1      ``signoff run signoff/belay_core.toml`` in CI    12                          extracted
 trim32, 51a6594    ``make trim32 JOBS=2``                           10                          note 2
-plot runs          ``make plot-runs``                               6, 7, 11                    note 2
+plot runs          ``make plot-runs``                               5, 6, 7, 11                 note 2
 range              ``make range``                                   9                           note 2
 ================== ================================================ =========================== =========
 
@@ -394,9 +441,12 @@ ladder and the comparator as schematics with estimated wire loads.
 own unchanged) and the ``quiescent`` bench at the typical corner, and the
 stability bench at the typical and slow corners at the points of the loop
 plot. ``make plots`` then draws the PNGs of ``doc/img`` with
-``doc/plots.py``, which installs nothing itself. The make target puts
-matplotlib into a venv under ``build/``. The loop-gain plot of this
-datasheet was drawn from the sign-off run's stability folders and the trim
-histogram from the trim32 run, by the same script. ``make range`` runs the
-``range`` bench and prints its table into ``build/range.txt``. None of these
-runs is part of CI.
+``doc/plots.py`` and prints the figure of merit. The make target puts
+matplotlib into a venv under ``build/``, and the script exits non-zero when
+a data file is missing or garbled. The PNGs of this datasheet were drawn by
+``make plots TRIM_RUN=...`` with the trim32 run's folder. ``make range``
+runs the ``range`` bench and prints its table into ``build/range.txt``.
+The step, PSRR, quiescent and range runs were made at the typical corner
+only and the stability run at the typical and slow corners, all on the
+circuit of commit 51a6594, which is that of the sign-off run. None of them
+is part of CI.
