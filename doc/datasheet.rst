@@ -402,7 +402,8 @@ Case                        Model (mV)   Transistors (mV) Difference (%)   Limit
 
 trim_sar is a successive-approximation state machine in SystemVerilog. It
 resets to 10000 and drives code[4] inverted, so the first decision is taken
-at the nominal tap, and each trial lasts two periods of the 40 kHz clock.
+at the nominal tap, and each trial lasts three periods of the 40 kHz clock
+(75 us), two of tracking and one of evaluation.
 It is checked by a self-checking bench around the model, by a reset test in
 Icarus that fails on any unknown output, and by the stock OpenROAD flow on
 sg13g2_stdcell at the slow and fast corners with a 5 % derate. The results
