@@ -103,8 +103,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 doc/img/%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
-model:
-	@echo "make model: the real-number model is not built yet"; exit 1
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+
+model: netlist gds
+	$(SIM) model --corner typ
 
 # LU.b and wide-metal spacing by the project's own scripts, top cell named as the file
 rules:

@@ -4,43 +4,53 @@
 
 `timescale 1ns/1ps
 
+// Parameter defaults are the typical-corner fit of the model bench, run as
+// signoff sim signoff/belay_rail.toml model --corner typ -j 1 --out build/model_typ
+// on the extracted core. The block run behind each group is named with it.
 module belay_rail_model #(
-    // Reference and string
-    parameter real VREF      = 0.6,        // V
-    parameter real VOS       = 0.0,        // input-referred offset at 1 mA, V
-    parameter real UNITS     = 666.0,      // string units, VOUT to GND
-    parameter real TAP_12    = 333.0,      // FB tap of the 1.2 V range at code 0
-    parameter real TAP_18    = 222.0,      // FB tap of the 1.8 V range at code 0
-    parameter real TAP_FBN   = 332.5,      // trim compare tap
-    parameter real R_STRING  = 1.2e6,      // string, VOUT to GND, Ohm
+    // Feedback string, and its feed-forward capacitor (ladder_ac)
+    parameter real UNITS          = 666.0,        // string units, VOUT to GND
+    parameter real TAP_12         = 331.94,       // FB tap of the 1.2 V range at code 0
+    parameter real TAP_18         = 220.96,       // FB tap of the 1.8 V range at code 0
+    parameter real TAP_FBN        = 332.5,        // trim compare tap
+    parameter real R_STRING       = 1.6e6,        // string, VOUT to GND, Ohm
+    parameter real FF_GAIN        = 0.92305,      // FB / VOUT above the feed-forward corner
+    parameter real TAU_FF         = 1.0136e-6,    // feed-forward corner, s
 
-    // Pass device, EKV form
-    parameter real PASS_IS   = 5.8e-3,     // specific current, A
-    parameter real PASS_VTH  = 0.70,       // V
-    parameter real PASS_SLOPE = 0.067,     // 2 n UT, V
-    parameter real REPLICA   = 2000.0,     // pass to replica ratio
+    // Pass device in EKV form, diode and replica (pass_dc)
+    parameter real PASS_IS        = 5.787e-4,     // specific current, A
+    parameter real PASS_VTH       = 0.5837,       // V
+    parameter real PASS_SLOPE     = 0.07212,      // 2 n UT, V
+    parameter real DIODE_RATIO    = 2064.1,       // Mp / M50 and Mp / M50r
+    parameter real REPLICA        = 2021.9,       // Mp / M55
 
-    // Buffer: transconductance per tail current, gate node, slew
-    parameter real GM_PER_A  = 150.0,      // gm / Itail, 1/V
-    parameter real GAIN_1    = 30.0,       // FB to gate drive, DC
-    parameter real C_GATE    = 10e-12,     // pass gate and wiring, F
-    parameter real PULL_DOWN = 10.0,       // largest pull-down / Itail
-    parameter real PULL_UP   = 10.0,       // largest pull-up / Itail
-    parameter real VSG_REST  = 0.60,       // gate drive at balanced inputs, V
+    // Gate and replica nodes over the step's swing (gate_tran)
+    parameter real C_GATE         = 5.847e-12,    // VG, F
+    parameter real C_REPLICA      = 0.3358e-12,   // VR, F
 
-    // Adaptive-bias tail
-    parameter real I_TAIL0   = 1.0e-6,     // tail with no load, A
-    parameter real BOOST_DIRECT   = 1.5,   // unfiltered mirror fingers, Iv / I55
-    parameter real BOOST_FILTERED = 1.0,   // filtered mirror fingers, Iv / I55
-    parameter real TAU_FILTER = 240e-9,    // mirror gate filter, s
+    // Buffer gate current against FB error (buffer_dc, buffer_ac)
+    parameter real FB_BALANCE     = 0.59994,      // FB at zero gate current, V
+    parameter real GM_VOLTS       = 0.016134,     // tail / gm with no tail, V
+    parameter real GM_OHMS        = 417.77,       // growth of tail / gm with the tail, V/A
+    parameter real PULL_DOWN      = 1.2438,       // pull-down at 50 mV error / tail
+    parameter real PULL_UP        = 1.2362,       // pull-up at 50 mV error / tail
+    parameter real I_SHUNT        = 110e-9,       // gate shunt, A
+    parameter real POLE_1UA       = 3.642e5,      // first-stage pole at 1 uA of tail, Hz
+    parameter real POLE_EXPONENT  = 0.8121,       // growth of that pole, power of the tail
+
+    // Adaptive-bias tail (buffer_dc, mirror_tran)
+    parameter real I_FIXED        = 1.350e-6,     // tail from IBIAS, A
+    parameter real BOOST_DIRECT   = 0.7620,       // unfiltered fingers, Iv / I55
+    parameter real BOOST_FILTERED = 1.6407,       // filtered fingers, Iv / I55
+    parameter real TAU_FILTER     = 406e-9,       // mirror gate filter, s
 
     // Output capacitor and its ESR
-    parameter real C_OUT     = 470e-9,     // F
-    parameter real ESR       = 0.02,       // Ohm
+    parameter real C_OUT          = 470e-9,       // F
+    parameter real ESR            = 0.02,         // Ohm
 
     // Time step, and the largest gate move in one sub-step
-    parameter real STEP_NS   = 1.0,
-    parameter real DV_STEP   = 1e-3        // V
+    parameter real STEP_NS        = 1.0,
+    parameter real DV_STEP        = 1e-3          // V
 ) (
     input  real iload,      // load current, A
     input  real vin,        // input supply, V
@@ -50,88 +60,148 @@ module belay_rail_model #(
     output real fbn         // trim compare node, V
 );
 
-    localparam real DT = STEP_NS * 1e-9;
+    localparam real DT     = STEP_NS * 1e-9;
+    localparam real TWO_PI = 6.283185307179586;
 
     real vsg;         // pass gate drive, VIN - VG
+    real vsr;         // replica gate drive, VIN - VR
     real vcap;        // voltage on the output capacitor
+    real vout_slow;   // output behind the feed-forward corner
+    real idrive;      // buffer current out of VG
     real isense_slow; // replica current seen by the filtered fingers
     real ipass;
     real isense;
     real itail;
     real fb;
     real igate;
+    real ireplica;
     real icap;
 
     // ------------------------------------------------------------------------
     // Equations
     // ------------------------------------------------------------------------
 
-    function automatic real pass_current(input real drive);
-        real x;
-        x = (drive - PASS_VTH) / PASS_SLOPE;
-        if (x > 30.0) return PASS_IS * x * x;
-        return PASS_IS * $ln(1.0 + $exp(x)) ** 2;
-    endfunction
-
     function automatic real clamp(input real x, input real low, input real high);
         return x < low ? low : (x > high ? high : x);
     endfunction
 
-    function automatic real fb_tap();
-        return (vsel > 0.5 ? TAP_18 : TAP_12) - trim;
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    function automatic real softplus(input real x);
+        return x > 30.0 ? x : $ln(1.0 + $exp(x));
+    endfunction
+
+    // Pass current against gate drive, in saturation
+    function automatic real pass_current(input real drive);
+        real x;
+        x = softplus((drive - PASS_VTH) / PASS_SLOPE);
+        return PASS_IS * x * x;
     endfunction
 
     function automatic real pass_drive(input real current);
         return PASS_VTH + PASS_SLOPE * $ln($exp($sqrt(current / PASS_IS)) - 1.0);
     endfunction
 
+    function automatic real fb_ratio();
+        return ((vsel > 0.5 ? TAP_18 : TAP_12) - trim) / UNITS;
+    endfunction
+
+    // Tail from IBIAS and both mirror parts
+    function automatic real tail(input real direct, input real filtered);
+        return I_FIXED + BOOST_DIRECT * direct + BOOST_FILTERED * filtered;
+    endfunction
+
+    function automatic real transconductance(input real current);
+        return current / (GM_VOLTS + GM_OHMS * current);
+    endfunction
+
+    // Static gate current against FB error, each side bounded by its own limit
+    function automatic real drive_current(input real error, input real current);
+        real limit;
+        limit = (error > 0.0 ? PULL_DOWN : PULL_UP) * current;
+        return limit * $tanh(transconductance(current) * error / limit) - I_SHUNT;
+    endfunction
+
+    function automatic real drive_error(input real target, input real current);
+        real limit;
+        limit = (target + I_SHUNT > 0.0 ? PULL_DOWN : PULL_UP) * current;
+        return limit / transconductance(current)
+               * $atanh(clamp((target + I_SHUNT) / limit, -0.999999, 0.999999));
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Settled state at the start
+    // ------------------------------------------------------------------------
+
     initial begin
         #0;
-        vcap        = (VREF + VOS) * UNITS / fb_tap();
-        vout        = vcap;
+        vout = FB_BALANCE / fb_ratio();
+        repeat (3) begin
+            ipass  = iload + vout / R_STRING;
+            isense = ipass / REPLICA;
+            itail  = tail(isense, isense);
+            vout   = (FB_BALANCE - drive_error(ipass / DIODE_RATIO, itail)) / fb_ratio();
+        end
+        vcap        = vout;
+        vout_slow   = vout;
+        vsg         = pass_drive(ipass);
+        vsr         = vsg;
+        idrive      = ipass / DIODE_RATIO;
+        igate       = 0.0;
+        ireplica    = 0.0;
+        isense_slow = isense;
         fbn         = vout * TAP_FBN / UNITS;
-        vsg         = pass_drive(iload + vout / R_STRING);
-        isense_slow = (iload + vout / R_STRING) / REPLICA;
     end
 
     // ------------------------------------------------------------------------
     // Time steps
     // ------------------------------------------------------------------------
 
-    // Buffer output current into the gate: gm and the output conductance
-    // both follow the tail, and each direction slews at its own limit
-    function automatic real gate_current();
-        return clamp(GM_PER_A * itail * (VREF + VOS - fb - (vsg - VSG_REST) / GAIN_1),
-                     -PULL_UP * itail, PULL_DOWN * itail);
+    function automatic real settle(input real h, input real tau);
+        return 1.0 - $exp(-h / tau);
     endfunction
 
     task automatic advance(input real h);
-        // pass device and replica
+        // Pass device, and the replica on its own gate VR
         ipass  = vin > vout ? pass_current(vsg) : 0.0;
-        isense = ipass / REPLICA;
+        isense = pass_current(vsr) / REPLICA;
 
-        // adaptive-bias tail, part of the mirror behind its gate filter
-        isense_slow += h / TAU_FILTER * (isense - isense_slow);
-        itail = I_TAIL0 + BOOST_DIRECT * isense + BOOST_FILTERED * isense_slow;
+        // Adaptive-bias tail
+        isense_slow += (isense - isense_slow) * settle(h, TAU_FILTER);
+        itail = tail(isense, isense_slow);
 
-        // buffer
-        fb    = vout * fb_tap() / UNITS;
-        igate = gate_current();
-        vsg   = clamp(vsg + h * igate / C_GATE, 0.0, vin);
+        // Feedback with the feed-forward capacitor
+        vout_slow += (vout - vout_slow) * settle(h, TAU_FF);
+        fb = fb_ratio() * vout_slow + FF_GAIN * (vout - vout_slow);
 
-        // output capacitor with its ESR
+        // Buffer behind its first-stage pole. It drives VG and VR alike,
+        // and each node has its own diode, M50 and M50r.
+        idrive += (drive_current(FB_BALANCE - fb, itail) - idrive)
+                  * settle(h, 1.0 / (TWO_PI * POLE_1UA * (itail * 1e6) ** POLE_EXPONENT));
+        igate    = idrive - pass_current(vsg) / DIODE_RATIO;
+        ireplica = idrive - pass_current(vsr) / DIODE_RATIO;
+        vsg      = clamp(vsg + h * igate / C_GATE, 0.0, vin);
+        vsr      = clamp(vsr + h * ireplica / C_REPLICA, 0.0, vin);
+
+        // Output capacitor with its ESR
         icap  = ipass - iload - vout / R_STRING;
         vcap += h * icap / C_OUT;
         vout  = vcap + ESR * icap;
         fbn   = vout * TAP_FBN / UNITS;
     endtask
 
-    // The gate moves exponentially in the pass current, so a fast move is cut
-    // into sub-steps of at most DV_STEP to keep the explicit steps stable.
+    // The pass current is exponential in the gate drive, so a fast move of
+    // VG or VR is cut into sub-steps of at most DV_STEP to keep the explicit
+    // steps stable.
     always #(STEP_NS) begin
         int steps;
-        steps = $rtoi($ceil(DT * (igate < 0 ? -igate : igate) / C_GATE / DV_STEP));
+        real slew;
+        slew = magnitude(igate) / C_GATE;
+        if (magnitude(ireplica) / C_REPLICA > slew)
+            slew = magnitude(ireplica) / C_REPLICA;
+        steps = $rtoi($ceil(DT * slew / DV_STEP));
         steps = steps < 1 ? 1 : (steps > 1000 ? 1000 : steps);
         repeat (steps) advance(DT / steps);
     end
