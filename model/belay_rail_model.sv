@@ -10,39 +10,39 @@
 module belay_rail_model #(
     // Feedback string, and its feed-forward capacitor (ladder_ac)
     parameter real UNITS          = 666.0,        // string units, VOUT to GND
-    parameter real TAP_12         = 331.94,       // FB tap of the 1.2 V range at code 0
+    parameter real TAP_12         = 331.945,      // FB tap of the 1.2 V range at code 0
     parameter real TAP_18         = 220.96,       // FB tap of the 1.8 V range at code 0
     parameter real TAP_FBN        = 332.5,        // trim compare tap
     parameter real R_STRING       = 1.6e6,        // string, VOUT to GND, Ohm
-    parameter real FF_GAIN        = 0.92305,      // FB / VOUT above the feed-forward corner
-    parameter real TAU_FF         = 1.0136e-6,    // feed-forward corner, s
+    parameter real FF_GAIN        = 0.923047,     // FB / VOUT above the feed-forward corner
+    parameter real TAU_FF         = 1.01364e-06,  // feed-forward corner, s
 
     // Pass device in EKV form, diode and replica (pass_dc)
-    parameter real PASS_IS        = 5.787e-4,     // specific current, A
-    parameter real PASS_VTH       = 0.5837,       // V
-    parameter real PASS_SLOPE     = 0.07212,      // 2 n UT, V
-    parameter real DIODE_RATIO    = 2064.1,       // Mp / M50 and Mp / M50r
-    parameter real REPLICA        = 2021.9,       // Mp / M55
+    parameter real PASS_IS        = 0.000578721,  // specific current, A
+    parameter real PASS_VTH       = 0.583706,     // V
+    parameter real PASS_SLOPE     = 0.0721168,    // 2 n UT, V
+    parameter real DIODE_RATIO    = 2064.12,      // Mp / M50 and Mp / M50r
+    parameter real REPLICA        = 2021.92,      // Mp / M55
 
     // Gate and replica nodes over the step's swing (gate_tran)
-    parameter real C_GATE         = 5.847e-12,    // VG, F
-    parameter real C_REPLICA      = 0.3358e-12,   // VR, F
+    parameter real C_GATE         = 5.84723e-12,  // VG, F
+    parameter real C_REPLICA      = 3.35836e-13,  // VR, F
 
     // Buffer gate current against FB error (buffer_dc, buffer_ac)
-    parameter real FB_BALANCE     = 0.59994,      // FB at zero gate current, V
-    parameter real GM_VOLTS       = 0.016134,     // tail / gm with no tail, V
-    parameter real GM_OHMS        = 417.77,       // growth of tail / gm with the tail, V/A
-    parameter real PULL_DOWN      = 1.2438,       // pull-down at 50 mV error / tail
-    parameter real PULL_UP        = 1.2362,       // pull-up at 50 mV error / tail
-    parameter real I_SHUNT        = 110e-9,       // gate shunt, A
-    parameter real POLE_1UA       = 3.642e5,      // first-stage pole at 1 uA of tail, Hz
-    parameter real POLE_EXPONENT  = 0.8121,       // growth of that pole, power of the tail
+    parameter real FB_BALANCE     = 0.599942,     // FB at zero gate current, V
+    parameter real GM_VOLTS       = 0.0161338,    // tail / gm with no tail, V
+    parameter real GM_OHMS        = 417.774,      // growth of tail / gm with the tail, V/A
+    parameter real PULL_DOWN      = 1.24384,      // pull-down at 50 mV error / tail
+    parameter real PULL_UP        = 1.23623,      // pull-up at 50 mV error / tail
+    parameter real I_SHUNT        = 1.10001e-07,  // gate shunt, A
+    parameter real POLE_1UA       = 364181,       // first-stage pole at 1 uA of tail, Hz
+    parameter real POLE_EXPONENT  = 0.812119,     // growth of that pole, power of the tail
 
     // Adaptive-bias tail (buffer_dc, mirror_tran)
-    parameter real I_FIXED        = 1.350e-6,     // tail from IBIAS, A
-    parameter real BOOST_DIRECT   = 0.7620,       // unfiltered fingers, Iv / I55
-    parameter real BOOST_FILTERED = 1.6407,       // filtered fingers, Iv / I55
-    parameter real TAU_FILTER     = 406e-9,       // mirror gate filter, s
+    parameter real I_FIXED        = 1.34981e-06,  // tail from IBIAS, A
+    parameter real BOOST_DIRECT   = 0.761974,     // unfiltered fingers, Iv / I55
+    parameter real BOOST_FILTERED = 1.64073,      // filtered fingers, Iv / I55
+    parameter real TAU_FILTER     = 4.05986e-07,  // mirror gate filter, s
 
     // Output capacitor and its ESR
     parameter real C_OUT          = 470e-9,       // F
