@@ -121,9 +121,9 @@ when a run, a file or a fit fails.
 ==========
 
 The figures below were printed by ``signoff sim signoff/belay_rail.toml
-model --corner typ -j 1 --out build/model_typ`` on the circuit of this
-branch. The transistor figures come from the extracted core with the other
-blocks as schematics. The bench took 106 s of one core.
+model --corner typ -j 1 --out build/model_typ`` on commit 3a2cebd, with
+1.7 pF in the mirror filter. The transistor figures come from the extracted
+core with the other blocks as schematics. The bench took 107 s of one core.
 
 .. list-table::
    :header-rows: 1
@@ -132,19 +132,20 @@ blocks as schematics. The bench took 106 s of one core.
      - Model
      - Transistors
    * - Undershoot, 10 uA to 20 mA
-     - 43.52 mV
-     - 42.41 mV
+     - 45.33 mV
+     - 44.01 mV
    * - Settled output error
-     - 1.489 %
+     - 1.484 %
      - 1.423 %
    * - Undershoot difference
-     - 2.63 % (limit 20 %)
+     - 3.00 % (limit 20 %)
      -
 
-The same bench was run once at the other two corners, outside the row,
-with ``--corner slow`` and ``--corner fast``. The model's undershoot was
-38.6 mV against 35.6 mV at the slow corner (8.31 %) and 53.9 mV against
-54.5 mV at the fast corner (0.95 %).
+The same bench was run once at the other two corners, outside the row, with
+``--corner slow`` and ``--corner fast``, on the earlier filter of 1.2 pF.
+The model's undershoot was 38.6 mV against 35.6 mV at the slow corner
+(8.31 %) and 53.9 mV against 54.5 mV at the fast corner (0.95 %). On that
+filter the typical figures were 43.52 mV against 42.41 mV (2.63 %).
 
 The model's static output is low by 2.5 mV at 10 uA and by 1.9 mV at 1 mA
 against the operating points of the ``sense`` bench (1.2034 V and 1.1974 V),
@@ -156,7 +157,8 @@ dropout region, so it holds only while VIN stays well above VOUT.
 ================
 
 ``tests/faults/replica_width.patch`` enters M55 1.2 um wide in place of
-1.8 um. In the model bench at the typical corner the fitted REPLICA moved
+1.8 um. The figures of this section were taken on the filter of 1.2 pF. In
+the model bench at the typical corner the fitted REPLICA moved
 from 2022 to 2963, the model's undershoot from 43.5 to 54.0 mV and the
 transistors' from 42.4 to 52.4 mV (difference 3.07 %). The undershoot row
 misses at the fast corner (63.1 to 66.2 mV over both ranges and both ESR

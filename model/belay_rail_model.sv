@@ -15,7 +15,7 @@ module belay_rail_model #(
     parameter real TAP_FBN        = 332.5,        // trim compare tap
     parameter real R_STRING       = 1.6e6,        // string, VOUT to GND, Ohm
     parameter real FF_GAIN        = 0.923047,     // FB / VOUT above the feed-forward corner
-    parameter real TAU_FF         = 1.01364e-06,  // feed-forward corner, s
+    parameter real TAU_FF         = 1.01357e-06,  // feed-forward corner, s
 
     // Pass device in EKV form, diode and replica (pass_dc)
     parameter real PASS_IS        = 0.000578721,  // specific current, A
@@ -35,14 +35,14 @@ module belay_rail_model #(
     parameter real PULL_DOWN      = 1.24384,      // pull-down at 50 mV error / tail
     parameter real PULL_UP        = 1.23623,      // pull-up at 50 mV error / tail
     parameter real I_SHUNT        = 1.10001e-07,  // gate shunt, A
-    parameter real POLE_1UA       = 364181,       // first-stage pole at 1 uA of tail, Hz
-    parameter real POLE_EXPONENT  = 0.812119,     // growth of that pole, power of the tail
+    parameter real POLE_1UA       = 364180,       // first-stage pole at 1 uA of tail, Hz
+    parameter real POLE_EXPONENT  = 0.812121,     // growth of that pole, power of the tail
 
     // Adaptive-bias tail (buffer_dc, mirror_tran)
     parameter real I_FIXED        = 1.34981e-06,  // tail from IBIAS, A
-    parameter real BOOST_DIRECT   = 0.761974,     // unfiltered fingers, Iv / I55
-    parameter real BOOST_FILTERED = 1.64073,      // filtered fingers, Iv / I55
-    parameter real TAU_FILTER     = 4.05986e-07,  // mirror gate filter, s
+    parameter real BOOST_DIRECT   = 0.791399,     // unfiltered fingers, Iv / I55
+    parameter real BOOST_FILTERED = 1.62189,      // filtered fingers, Iv / I55
+    parameter real TAU_FILTER     = 6.13174e-07,  // mirror gate filter, s
 
     // Output capacitor and its ESR
     parameter real C_OUT          = 470e-9,       // F
