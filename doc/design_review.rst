@@ -220,8 +220,10 @@ read. The findings are listed in the following table.
      - typ, 1 mA, SEL18 from 1 to 0: the output takes 277 us to fall to the
        1.2 V range, since the pass device cannot sink.
      - low
-     - None needed. The datasheet will state the range-change time.
-     - The range-change run and the datasheet are not built yet.
+     - None needed. The datasheet states the range-change time.
+     - The ``range`` bench (``make range``), whose times at 10 uA, 1 mA and
+       20 mA in both directions are given in the datasheet's section on the
+       range change.
 
 5. Review of the plan for the drawn core
 ========================================
@@ -299,13 +301,17 @@ the following table.
        mismatch samples).
      - high
      - Two of the five output fingers of the 2.5:1 mirror take their gate
-       through 200 kOhm of rhigh and 1.2 pF of MIM capacitor, a pole near
-       0.66 MHz, and the other three stay direct. The DC ratio is kept, so
+       through 200 kOhm of rhigh and 1.7 pF of MIM capacitor, a pole near
+       0.46 MHz, and the other three stay direct. The capacitor was 1.2 pF
+       until mismatch samples at the least nominal margin (fast, 1 mA,
+       20 mOhm) fell to 5.9 dB. The DC ratio is kept, so
        the tail boost and the load regulation are unchanged. The filter is
        drawn in ``layout/abl_mirror.tcl``.
      - The rows ``gain_margin_bias`` (both loads, ranges and ESR extremes at
-       the three corners) and ``gain_margin_bias_samples`` (8 mismatch
-       samples at 20 mA, 200 mOhm, 1.2 V range, three corners). The stab
+       the three corners), ``gain_margin_bias_samples`` (8 mismatch
+       samples at 20 mA, 200 mOhm, 1.2 V range, three corners), and
+       ``gain_margin_bias_samples_fast`` with ``distance_bias_samples_fast``
+       (8 samples at the fast corner, 1 mA, 20 mOhm, 1.2 V range). The stab
        bench prints the gain margin and the least distance from -1 of both
        loops, with known-answer tests in ``tests/test_margin.py``.
    * - RV-12

@@ -799,3 +799,115 @@ hold run (2.0 V, 1.08 V VDDL, -40 C) with a time step of 1.25e-18 s. A
 bench's tolerances (``vntol=1e-9``, ``chgtol=1e-16``), which were set for
 the shifters that flip on nA nodes, the same deck completed, and slow
 samples 1 to 3 gave 0.51 to 2.62 mV. The hold run now uses them.
+
+4. Model, trim logic and datasheet runs
+=======================================
+
+These notes come from the model bench, the logic and flow benches and the
+datasheet runs at the typical corner, with the drawn core extracted and the
+other blocks as schematics, unless a corner is named.
+
+4.1 Replica current tied to the pass gate in the model
+------------------------------------------------------
+
+A model that drove the replica M55 from VG gave 88 to 105 mV of undershoot
+against 42 mV on the transistors. In a transistor run VR stood at 0.60 V of
+drive against 0.47 V on VG 0.4 us after the step, and I55 overshot to
+36 uA. VR carries 0.34 pF against 5.85 pF on VG, so the tail grows before
+the pass gate does. The model now carries VR as its own node, driven by the
+same buffer current.
+
+4.2 First-stage pole taken as proportional to the tail
+------------------------------------------------------
+
+The buffer's pole sits near 0.6 MHz at 1.35 uA of tail, 3.3 MHz at 6.3 uA
+and 8 MHz at 25.6 uA. A pole proportional to the tail made the model far
+too slow at light load. It is now fitted as a power of the tail (exponent
+0.81).
+
+4.3 No hard slew limit in the buffer
+------------------------------------
+
+The buffer's gate current keeps rising far outside the error that a load
+step reaches (26 to 37 uA between 25 and 100 mV from balance at 26 uA of
+tail), so a limit read at the end of a wide sweep overstated the slew. The
+pull-down and pull-up limits are read 50 mV from balance, and the model
+drives the gate with a tanh of the error between them.
+
+4.4 Half-width replica lost the operating point
+-----------------------------------------------
+
+A replica fault with M55 at 0.9 um in place of 1.8 um gave 57.5 to
+76.6 mV of undershoot, but both typical 1.8 V runs lost their operating
+point, the r3_cmc trap of notes 1.11 and 1.15. A run without a value
+would not count as a caught fault, so the planted fault enters M55 at
+1.2 um, where every corner converges.
+
+4.5 Route violations not read by the flow bench
+-----------------------------------------------
+
+The first run of the flow bench exited 1 with "the detailed route log holds
+no violation count", because the pattern of the router's count was anchored
+to the end of the log rather than to the end of a line. It now matches
+line by line, and a test covers a log whose last count is not its last
+line. One violation stayed from the third to the tenth iteration of the
+detailed router and cleared at the eleventh.
+
+4.6 Range change from an operating point at 20 mA
+--------------------------------------------------
+
+On the 1.8 V range at 20 mA the operating point turned to NaN on every node
+from the shared nodesets, so the range bench starts every run at 10 uA and
+ramps the load in 1 us. With a 10 ns SEL18 edge, the 1 mA downward change
+stopped at the edge with a time step too small in the SEL18 shifter. The
+bench uses the start-up bench's tolerances and a 100 ns edge.
+
+4.7 Bias-loop margin in mismatch at the fast corner and 1 mA
+------------------------------------------------------------
+
+The mismatch rows of the bias loop ran at 20 mA and 200 mOhm, while the
+least nominal gain margin had moved to the fast corner at 1 mA and
+20 mOhm (6.25 dB). Eight samples there gave 5.88 to 6.90 dB and a least
+distance from -1 of 0.492 to 0.546, below the project's 6 dB and 0.5. The
+following filter capacitors were tried, with the two filtered fingers and
+200 kOhm kept, by ``signoff sim`` of the stab bench at the fast corner and
+1 mA in 8 samples, and of the load step at the fast corner on the 1.8 V
+range.
+
+- 1.2 pF (28 um square), the previous design: 5.88 dB and 0.492 in
+  samples, 55.8 mV of undershoot.
+- 2.4 pF (40 um square): 6.46 dB and 0.524, but 63.3 mV of undershoot at
+  20 mOhm, over the 60 mV row.
+- 400 kOhm (two 68 um resistors) with 1.2 pF: the extracted mirror had no
+  node PD, so no run gave a value. The cause was not looked into.
+- 1.7 pF (34 um square): 6.13 dB and 0.506 in samples, 59.54 mV of
+  undershoot at the fast corner and 59.63 mV at the ff_hot crossing, both
+  at 20 mOhm on the 1.8 V range.
+
+The mirror now uses 1.7 pF, and the rows ``gain_margin_bias_samples_fast``
+and ``distance_bias_samples_fast`` hold the fast samples at 1 mA. The
+undershoot row keeps less than 0.5 mV at the fast corner. A bypass that
+lets a large step pass the filter was not tried.
+
+4.8 Current efficiency against the undershoot
+---------------------------------------------
+
+At 20 mA the block draws 95 to 108 uA, where the stretch row of 99.7 %
+allows 60 uA. The diodes M50 and M50r and the replica M55 each carry the
+pass current divided by their ratio of about 2000, and the tail follows the
+replica 2.4 times, so most of the draw scales with that ratio. The
+following ratios were tried by narrowing M50, M50r, M55 and the dummies of
+pass_array together, with ``signoff sim`` of the load step at the corners
+named.
+
+- 1.8 um, ratio 2000, the design: 99.46 % at worst (slow), 55.8 mV of
+  undershoot (fast) with the 1.2 pF filter.
+- 1.2 um, ratio 3000, with the 1.2 pF filter: 99.62 to 99.68 % at the
+  three corners, 57.4 mV of undershoot at the fast corner.
+- 0.9 um, ratio 4000, with the 1.7 pF filter: 99.70 to 99.75 % at the slow
+  and fast corners, but 62.7 mV of undershoot at the fast corner, over the
+  60 mV row.
+
+The stretch row can be met only by missing the binding undershoot row, so
+the design keeps the ratio of 2000 and the efficiency stays listed as
+unmet.
