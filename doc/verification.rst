@@ -308,13 +308,20 @@ following cases are written down.
   string of 97 devices and its start include of 265 values
   (doc/failures.rst, 3.5).
 - ff_hot: the output error is 1.81 % on the 1.2 V range and 1.95 % on the
-  1.8 V range. This meets the 3 % row of every corner but exceeds the 1.5 %
-  that the specification sets at the typical corner alone. The miss comes
-  from the load regulation, made worse at the hot fast corner with 2.0 V
-  input.
+  1.8 V range. This meets the 3 % row of every corner. The table of
+  ``make crossings`` also holds every crossing to the 1.5 % that the
+  specification sets at the typical corner alone, marks the figure
+  "MISSED (typ row)" and exits 1. No row of the specification is missed.
+  The error comes from the load regulation, made worse at the hot fast
+  corner with 2.0 V input.
 - ff_hot: the undershoot at 20 mOhm on the 1.8 V range is 56.7 mV against
-  60 mV. The filter that damps the bias loop delays part of the tail's rise
-  (doc/failures.rst, 3.11).
+  60 mV with the 1.2 pF mirror filter of this run. The filter delays part
+  of the tail's rise (doc/failures.rst, 3.11). The filter is now 1.7 pF
+  (doc/failures.rst, 4.7), and the loadstep bench at ff_hot on the 1.8 V
+  range, rerun alone with ``signoff sim benches/crossings/crossings.toml
+  loadstep --corner ff_hot --at vsel=1``, gave 59.63 mV at 20 mOhm and
+  57.64 mV at 200 mOhm. The other crossings were not rerun on the new
+  filter.
 - Every crossing: the current efficiency is 99.44 to 99.54 % against the
   99.7 % stretch target, as at the CI corners.
 - ff_hot: the comparator's kickback figure is 370 uV. It comes at the SAMPLE
@@ -662,13 +669,9 @@ The items that remain are gathered in the following table and listed in
      - Case
      - Figure
      - Section
-   * - Output error above the typical-only row
-     - ff_hot, both ranges, 20 mA
-     - 1.81 % and 1.95 % (1.5 % at typical, 3 % met)
-     - 2.3
    * - Current efficiency (stretch)
      - every crossing
-     - 99.44 to 99.54 % (99.7 %)
+     - 99.44 to 99.54 % (99.7 %), design failure note 4.8
      - 2.3
    * - Shifter inputs below the rated length
      - 12 fb_ladder devices at 0.45 um
