@@ -23,10 +23,9 @@ regulator in which the drawn core (ecm_buffer and abl_mirror) is simulated
 from its Magic extraction and the pass array, the feedback ladder and the
 trim comparator from their schematics with estimated wire loads. signoff
 labels such figures as schematic figures, because the bench holds schematic
-cells. The sign-off figures come from the CI run of commit b305a8b on
+cells. The sign-off figures come from the CI run of commit 2182c6a on
 2026-12-25 (``signoff run signoff/belay_rail.toml`` on a clean clone,
-8 cores), whose circuit is unchanged since commit 1ba78a1. The other runs
-are listed in section 15.
+8 cores, SIGNOFF PASS). The other runs are listed in section 15.
 
 2. Pins
 =======
@@ -91,20 +90,20 @@ The following table holds the specification's rows at the three corners,
 with the worst value over each row's points (both ranges, both ESR extremes,
 both loads and the mismatch samples where the row has them). Rows marked
 stretch gate nothing. The figures come from the sign-off run of commit
-b305a8b, extracted core with the other blocks as schematics.
+2182c6a, extracted core with the other blocks as schematics.
 
 =================================== ================================ ========== ======== ======== ======== =====================
 Parameter                           Conditions                       Limit      typ      slow     fast     Status
 =================================== ================================ ========== ======== ======== ======== =====================
 Output error, untrimmed             10 uA and 20 mA, typical only    1.5 %      1.42     ..       ..       met
 Output error, untrimmed             10 uA and 20 mA                  3 %        1.42     1.34     1.72     met
-Undershoot                          10 uA to 20 mA, 100 ns edges     60 mV      42.95    36.15    55.85    met
-Main-loop phase margin              10 uA and 20 mA                  45 deg     55.2     54.5     56.3     met
+Undershoot                          10 uA to 20 mA, 100 ns edges     60 mV      44.55    36.82    59.54    met
+Main-loop phase margin              10 uA and 20 mA                  45 deg     56.2     55.7     56.7     met
 Bias-loop phase margin              10 uA and 20 mA                  45 deg     note 1   note 1   note 1   met, note 1
 Start-up time to 2 %                VDDL on time or 200 us late      500 us     253.2    266.8    248.2    met
 Quiescent current                   10 uA load, typical only         5 uA       3.95     ..       ..       met
 Output at 2.0 V input               1.8 V range, 20 mA, slow only    1.75 V     ..       1.776    ..       met
-PSRR at 1 MHz                       20 mA, 1.2 V range, 3.3 V input  30 dB      48.45    48.08    49.28    met
+PSRR at 1 MHz                       20 mA, 1.2 V range, 3.3 V input  30 dB      48.68    48.25    49.53    met
 Trimmed error                       1.2 V range, 1 mA, 8 samples     18 mV      3.78     4.18     3.56     met
 Untrimmed error                     1.2 V range, 1 mA, 8 samples     none (mV)  8.21     7.74     9.64     reported
 Current efficiency                  20 mA                            99.7 %     99.52    99.46    99.52    missed (stretch)
@@ -138,26 +137,27 @@ run (extracted core). The crossover frequency is the typical one on the
 Load      ESR      Crossover Main PM (deg)         Main GM (dB)          Bias-loop GM (dB)
                    typ       typ / slow / fast     typ / slow / fast     typ / slow / fast
 ========= ======== ========= ===================== ===================== =====================
-10 uA     20 mOhm  8.4 kHz   59.0 / 67.1 / 59.2    39.4 / 36.3 / 43.5    33.6 / 34.7 / 32.2
-100 uA    20 mOhm  25.9 kHz  62.5 / 68.6 / 58.9    27.8 / 26.1 / 30.9    16.0 / 18.4 / 13.8
-1 mA      20 mOhm  104 kHz   51.1 / 51.4 / 49.1    18.4 / 18.1 / 19.1     8.3 /  8.8 /  6.3
-5 mA      20 mOhm  272 kHz   49.2 / 48.1 / 49.6    18.4 / 17.5 / 18.2     9.2 /  9.1 /  8.0
-20 mA     20 mOhm  567 kHz   55.2 / 54.5 / 56.3    21.8 / 20.2 / 21.4    10.8 /  7.6 / 12.7
-10 uA     200 mOhm 8.4 kHz   59.3 / 67.4 / 59.3    42.1 / 39.5 / 45.9    33.6 / 34.8 / 32.2
-100 uA    200 mOhm 25.9 kHz  63.3 / 69.6 / 59.5    31.2 / 30.1 / 33.8    16.1 / 18.5 / 13.9
-1 mA      200 mOhm 104 kHz   54.2 / 55.1 / 51.6    25.2 / 26.1 / 24.3     8.7 /  9.3 /  6.5
-5 mA      200 mOhm 275 kHz   57.2 / 57.2 / 56.3    37.6 / 32.0 / 36.9    10.2 / 10.4 /  8.8
-20 mA     200 mOhm 593 kHz   71.2 / 72.1 / 69.9    32.9 / 26.6 / 35.5    10.3 /  7.2 / 12.0
+10 uA     20 mOhm  8.4 kHz   59.1 / 67.2 / 59.2    39.4 / 36.3 / 43.4    34.6 / 35.6 / 33.0
+100 uA    20 mOhm  25.6 kHz  62.4 / 68.9 / 58.6    27.8 / 26.1 / 30.9    16.5 / 18.8 / 14.2
+1 mA      20 mOhm  100 kHz   51.7 / 52.4 / 49.0    19.2 / 18.8 / 19.9     8.9 /  9.8 /  6.5
+5 mA      20 mOhm  264 kHz   50.3 / 49.9 / 50.1    19.0 / 18.1 / 18.9    10.2 / 10.3 /  8.5
+20 mA     20 mOhm  556 kHz   56.2 / 55.7 / 56.7    22.2 / 20.6 / 22.1    10.7 /  7.6 / 12.5
+10 uA     200 mOhm 8.4 kHz   59.4 / 67.5 / 59.4    42.1 / 39.5 / 45.9    34.6 / 35.6 / 33.0
+100 uA    200 mOhm 25.6 kHz  63.2 / 69.8 / 59.2    31.0 / 30.1 / 33.7    16.5 / 18.9 / 14.3
+1 mA      200 mOhm 100 kHz   54.7 / 55.9 / 51.5    26.3 / 27.1 / 25.5     9.2 / 10.2 /  6.7
+5 mA      200 mOhm 266 kHz   58.1 / 58.7 / 56.6    38.0 / 32.2 / 38.0    11.2 / 11.6 /  9.3
+20 mA     200 mOhm 581 kHz   71.9 / 73.0 / 70.1    32.9 / 26.7 / 35.6    10.3 /  7.1 / 12.0
 ========= ======== ========= ===================== ===================== =====================
 
 The specification's phase-margin row holds at 10 uA and 20 mA. The project's
 own rows add 100 uA, 1 mA and 5 mA at 20 mOhm, where the least main-loop
-margin is 48.1 degrees (slow, 5 mA, 1.2 V range). The bias loop's least
-gain margin is 6.25 dB and its least distance from -1 is 0.513 (fast, 1 mA,
-1.2 V range, 20 mOhm), against the project's own limits of 6 dB and 0.5. In
-8 mismatch samples at 20 mA and 200 mOhm the bias loop keeps at least
-6.97 dB (slow). The design budgets of 55 degrees for the main loop and
-10 dB for the bias loop are not reached at mid load.
+margin is 49.0 degrees (fast, 1 mA, 1.2 V range). The bias loop's least
+gain margin is 6.49 dB and its least distance from -1 is 0.526 (fast, 1 mA,
+1.2 V range, 20 mOhm), against the project's own limits of 6 dB and 0.5.
+In 8 mismatch samples at that point the bias loop keeps at least 6.13 dB
+and 0.506, and in 8 samples at 20 mA and 200 mOhm at least 6.95 dB (slow).
+The design budgets of 55 degrees for the main loop and 10 dB for the bias
+loop are not reached at mid load.
 
 The loop gain of both loops is plotted below for the typical and slow
 corners on the 1.2 V range. It is drawn by ``doc/plots.py loops`` from the
@@ -202,13 +202,13 @@ the sign-off run's load-step row at the same points.
 ======== ======== ================ ================ ================
 Range    ESR      Undershoot (mV)  Overshoot (mV)   Peak to peak (mV)
 ======== ======== ================ ================ ================
-1.2 V    20 mOhm  42.4             22.6             44.5
-1.2 V    200 mOhm 41.1             21.9             42.6
-1.8 V    20 mOhm  43.0             30.9             43.0
-1.8 V    200 mOhm 41.5             30.9             41.5
+1.2 V    20 mOhm  44.0             22.4             45.9
+1.2 V    200 mOhm 42.7             21.8             44.1
+1.8 V    20 mOhm  44.6             30.9             44.6
+1.8 V    200 mOhm 43.1             30.9             43.2
 ======== ======== ================ ================ ================
 
-On release the 1.2 V output passes its 10 uA value by 2.1 mV at
+On release the 1.2 V output passes its 10 uA value by 1.9 mV at
 20 mOhm, and the 1.8 V output returns to its 10 uA value without passing
 it.
 
@@ -225,9 +225,9 @@ following table.
 Frequency   10 uA, 20 mOhm   10 uA, 200 mOhm  20 mA, 20 mOhm   20 mA, 200 mOhm
 =========== ================ ================ ================ ================
 1 kHz       67.4 dB          67.4 dB          62.8 dB          62.8 dB
-10 kHz      48.8 dB          48.9 dB          47.1 dB          47.1 dB
-100 kHz     73.6 dB          73.5 dB          46.7 dB          46.7 dB
-1 MHz       96.9 dB          95.7 dB          48.5 dB          49.5 dB
+10 kHz      48.9 dB          48.9 dB          47.1 dB          47.1 dB
+100 kHz     73.5 dB          73.5 dB          46.7 dB          46.7 dB
+1 MHz       96.9 dB          95.7 dB          48.7 dB          49.7 dB
 10 MHz      104.7 dB         90.5 dB          68.1 dB          53.7 dB
 =========== ================ ================ ================ ================
 
@@ -272,7 +272,8 @@ sink current, so it takes about 0.6 V x 470 nF divided by the load current.
 The times from the SEL18 edge (its mid level, 100 ns edge behind 1 kOhm) to
 the last entry of VOUT into 2 % of its new value are given in the following
 table. They come from the ``range`` bench at the typical corner
-(``make range``, section 15).
+(``make range``, section 15), run before the mirror filter was raised from
+1.2 pF to 1.7 pF.
 
 ======== ================== ==================
 Load     1.2 to 1.8 V       1.8 to 1.2 V
@@ -304,9 +305,10 @@ reaches 9.64 mV.
 
 The distribution of the trimmed error is taken from a longer run of 32
 mismatch samples at the typical corner (``make trim32 JOBS=2``, seed 1,
-commit 51a6594, same circuit), extracted core with the other blocks as
+commit 51a6594), extracted core with the other blocks as
 schematics and trim_sar as a Verilator library. Its statistics are given in
-the following table. The signed error is the held output less 1.2 V.
+the following table. The signed error is the held output less 1.2 V. That
+run had 1.2 pF in the mirror filter, which moves no settled output.
 
 =============================== ======== ======== ======== ===============
 Figure                          Mean     Sigma    Worst    Worst sample
@@ -338,10 +340,10 @@ inputs for belay-rail are given in the following table.
 Input                            belay-rail         Reference design
 ================================ ================== ==================
 Co                               470 nF             470 nF
-dVo,pp                           44.5 mV            25 mV
+dVo,pp                           45.9 mV            25 mV
 IQ,min                           3.56 uA            0.9 uA
 dIo                              19.99 mA           50 mA
-FOM                              186.5 ps           4 ps
+FOM                              192.4 ps           4 ps
 ================================ ================== ==================
 
 dVo,pp is the peak to peak of the 1.2 V output at 20 mOhm over both edges
@@ -349,7 +351,7 @@ of the ``step_wave`` run (section 6), and IQ,min the quiescent current at
 10 uA on the 1.2 V range from the ``quiescent`` bench of ``make plot-runs``,
 equal to the sign-off run's. Both are typical. ``doc/plots.py fom`` computes
 the figure. With the reference's own inputs the formula gives 4.2 ps, so
-belay-rail's figure is 44 times the reference's. The load step, 2.5 times
+belay-rail's figure is 45 times the reference's. The load step, 2.5 times
 smaller, enters squared and gives a factor of 6.3, the idle current, which
 includes the bench bias and the ladder, a factor of 4.0, and the peak to
 peak a factor of 1.8.
@@ -361,15 +363,17 @@ The core, ecm_buffer and abl_mirror, is drawn by one Magic script each. The
 input pair and the beta pair are placed in common centroid with dummy
 fingers, and the 2.5:1 PMOS mirror is one row of seven equal 2 um fingers
 with the two fingers of the diode at the centre and a dummy at each end. The
-pass array, the ladder and the comparator remain schematics. The figures in
-the following table come from ``signoff run signoff/belay_core.toml`` in the
-CI run of commit 1ba78a1, on the extracted layout.
+pass array, the ladder and the comparator remain schematics. Two output
+fingers of the mirror take their gate through 200 kOhm of rhigh and 1.7 pF
+of MIM capacitor, which damps the adaptive-bias loop. The figures in the
+following table come from ``signoff run signoff/belay_core.toml`` in the
+CI run of commit 2182c6a (SIGNOFF PASS), on the extracted layout.
 
 ============= ========== ================= ======= =======
 Cell          Area       Extracted wiring  DRC     LVS
 ============= ========== ================= ======= =======
 ecm_buffer    5847 um2   376 fF            clean   match
-abl_mirror    3359 um2   81 fF             clean   match
+abl_mirror    3627 um2   85 fF             clean   match
 ============= ========== ================= ======= =======
 
 The unity-gain offset of the extracted core with the pass devices at 1 mA
@@ -394,8 +398,16 @@ the following table.
 =========================== ============ ================ ================ ======= ========
 Case                        Model (mV)   Transistors (mV) Difference (%)   Limit   Status
 =========================== ============ ================ ================ ======= ========
-10 uA to 20 mA step, typ                                                   20 %
+10 uA to 20 mA step, typ    45.33        44.01            3.00             20 %    met
 =========================== ============ ================ ================ ======= ========
+
+The figures come from the ``model`` bench of the sign-off run of commit
+2182c6a. It fits the model from block runs of the extracted core and the
+schematic blocks at the typical corner, then runs the step on the 1.2 V
+range at 20 mOhm in Icarus and on the transistors. The settled output error
+is 1.484 % in the model and 1.423 % on the transistors. The equations, the
+block run behind each parameter and the model's limits are described in
+``doc/model.rst``.
 
 14. Trim logic
 ==============
@@ -409,15 +421,26 @@ Icarus that fails on any unknown output, and by the stock OpenROAD flow on
 sg13g2_stdcell at the slow and fast corners with a 5 % derate. The results
 are given in the following table.
 
-================================ ========= ========= ========
-Figure                           Limit     Result    Status
-================================ ========= ========= ========
-Self-checking bench failures     0
-Unknown outputs after reset      0
-Worst setup slack                0 ns
-Worst hold slack                 0 ns
-Detailed-route violations        0
-================================ ========= ========= ========
+================================ ========= ============ ========
+Figure                           Limit     Result       Status
+================================ ========= ============ ========
+Self-checking bench failures     0         0            met
+Unknown outputs after reset      0         0            met
+Worst setup slack                0 ns      12398.87 ns  met
+Worst hold slack                 0 ns      0.125 ns     met
+Detailed-route violations        0         0            met
+================================ ========= ============ ========
+
+The figures come from the ``logic`` and ``flow`` benches of the sign-off
+run of commit 2182c6a. The bench searches six tester targets set from the
+model's own output, which need the codes -16, -5, -1, 0, +5 and +15, and
+checks the pins during reset. The reset test drives every input unknown
+and then random through reset and reads the eight output bits at every
+clock edge. The flow places and routes 113 standard cells in 99 s on
+2 cores. The worst setup path runs from the falling-edge copy of the
+evaluation phase to the CMP_CLK output, with half a period, at the slow
+corner, and the worst hold path is a search bit back to itself at the fast
+corner (0.374 ns at the slow one).
 
 15. Runs
 ========
@@ -427,11 +450,11 @@ The figures of this datasheet come from the runs in the following table.
 ================== ================================================ =========================== =========
 Run                Command                                          Sections                    Netlist
 ================== ================================================ =========================== =========
-sign-off, b305a8b  ``signoff run signoff/belay_rail.toml`` in CI    4, 5, 6, 8, 10, 11          note 2
-core, 1ba78a1      ``signoff run signoff/belay_core.toml`` in CI    12                          extracted
+sign-off, 2182c6a  ``signoff run signoff/belay_rail.toml`` in CI    4, 5, 6, 8, 10, 13, 14      note 2
+core, 2182c6a      ``signoff run signoff/belay_core.toml`` in CI    12                          extracted
 trim32, 51a6594    ``make trim32 JOBS=2``                           10                          note 2
-plot runs          ``make plot-runs``                               5, 6, 7, 11                 note 2
-range              ``make range``                                   9                           note 2
+plots, 2182c6a     ``make plot-runs``                               5, 6, 7, 11                 note 2
+range, 51a6594     ``make range``                                   9                           note 2
 ================== ================================================ =========================== =========
 
 Note 2: extracted core (ecm_buffer and abl_mirror), with the pass array, the
@@ -448,6 +471,8 @@ a data file is missing or garbled. The PNGs of this datasheet were drawn by
 ``make plots TRIM_RUN=...`` with the trim32 run's folder. ``make range``
 runs the ``range`` bench and prints its table into ``build/range.txt``.
 The step, PSRR, quiescent and range runs were made at the typical corner
-only and the stability run at the typical and slow corners, all on the
-circuit of commit 51a6594, which is that of the sign-off run. None of them
-is part of CI.
+only and the stability run at the typical and slow corners. The plot runs
+were made on commit 2182c6a, the circuit of the sign-off run, and give the
+same undershoot, PSRR at 1 MHz and loop margins as its rows. The range run
+was made on commit 51a6594, whose mirror filter held 1.2 pF in place of
+1.7 pF. None of them is part of CI.

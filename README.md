@@ -40,60 +40,75 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 ## 2. Results
 
 The figures below come from the CI run of 2026-12-25 on a clean clone of
-commit 1ba78a1 (`.ci/run`, empty HOME, 8 cores), from the spec table of
+commit 2182c6a (`.ci/run`, empty HOME, 8 cores), from the spec table of
 its `signoff run signoff/belay_rail.toml`
-(`build/signoff/belay_rail/spec/table.md`). In every bench the drawn core
-(ecm_buffer and abl_mirror) is simulated from its extracted layout and the
-other blocks from their schematics with estimated wire loads, so the
-undershoot and phase-margin rows are judged on the extracted core. Every run
-gave a value. The parts not built yet are listed in `signoff/pending`, which
-CI prints.
+(`build/signoff/belay_rail/spec/table.md`), which ended SIGNOFF PASS. In
+every bench the drawn core (ecm_buffer and abl_mirror) is simulated from its
+extracted layout and the other blocks from their schematics with estimated
+wire loads, so the undershoot and phase-margin rows are judged on the
+extracted core. The model, logic and flow rows come from their own command
+benches. Every run gave a value. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the figures at each corner.
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
 | Output error, typical | 1.5 % | 1.42 % (1.2 V range) | 2 of 2 |
 | Output error, all corners | 3 % | 1.72 % (fast, 1.2 V range) | 6 of 6 |
-| Undershoot, 10 uA to 20 mA, 20 and 200 mOhm | 60 mV | 55.8 mV (fast, 1.8 V range, 20 mOhm) | 12 of 12 |
-| Main-loop phase margin | 45 deg | 54.5 deg (slow, 20 mA, 1.2 V range, 20 mOhm) | 24 of 24 |
-| Bias-loop phase margin | 45 deg | no unity crossing, gain margin 7.16 dB (slow, 20 mA, 1.2 V range, 200 mOhm) | 24 of 24 |
-| Start-up | 500 us | 266.9 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
+| Undershoot, 10 uA to 20 mA, 20 and 200 mOhm | 60 mV | 59.5 mV (fast, 1.8 V range, 20 mOhm) | 12 of 12 |
+| Main-loop phase margin | 45 deg | 55.7 deg (slow, 20 mA, 1.2 V range, 20 mOhm) | 24 of 24 |
+| Bias-loop phase margin | 45 deg | no unity crossing, gain margin 7.13 dB (slow, 20 mA, 1.2 V range, 200 mOhm) | 24 of 24 |
+| Start-up | 500 us | 266.8 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
 | Quiescent current, typical | 5 uA | 3.95 uA (1.8 V range) | 2 of 2 |
 | Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.776 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 48.1 dB (slow, 20 mOhm) | 6 of 6 |
+| PSRR at 1 MHz | 30 dB | 48.3 dB (slow, 20 mOhm) | 6 of 6 |
 | Trimmed error, 1.2 V range, 1 mA | 18 mV | 4.18 mV (slow) | 24 of 24 |
 | Untrimmed error (reported) | none | 9.64 mV (fast) | 24 of 24 |
+| Model undershoot against the transistors, typical | 20 % | 3.00 % (model 45.33 mV, transistors 44.01 mV) | 1 of 1 |
+| Logic bench failures | 0 | 0 of 7 cases | 1 of 1 |
+| Unknown outputs after reset | 0 | 0 | 1 of 1 |
+| Setup slack of trim_sar, slow and fast, 5 % derate | 0 ns | 12398.87 ns (slow) | 1 of 1 |
+| Hold slack of trim_sar, slow and fast, 5 % derate | 0 ns | 0.125 ns (fast) | 1 of 1 |
+| Detailed-route violations | 0 | 0 | 1 of 1 |
 | Line regulation (stretch) | 5 mV/V | 0.54 mV/V (slow) | 3 of 3 |
-| Current efficiency (stretch) | 99.7 % | 99.46 % (slow, 1.8 V range) | 6 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 48.1 deg (slow, 5 mA, 1.2 V range) | 18 of 18 |
-| Mid-load bias-loop margin (own row) | 45 deg | no unity crossing, gain margin 6.25 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 18 of 18 |
-| Bias-loop gain margin, five loads, both ranges and ESR extremes (own row) | 6 dB | 6.25 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 60 of 60 |
-| Bias-loop least distance from -1 (own row) | 0.5 | 0.513 (same point) | 60 of 60 |
-| Peak bias-loop gain (own row) | -0.915 dB | -6.24 dB (same point) | 60 of 60 |
-| Bias-loop gain margin, 8 mismatch samples at 20 mA, 200 mOhm (own row) | 6 dB | 6.97 dB (slow) | 24 of 24 |
-| Peak bias-loop gain, same samples (own row) | -0.915 dB | -6.47 dB (slow) | 24 of 24 |
+| Current efficiency (stretch) | 99.7 % | 99.46 % (slow, 1.8 V range), missed | 6 of 6 |
+| Mid-load main-loop margin (own row) | 45 deg | 49.0 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
+| Mid-load bias-loop margin (own row) | 45 deg | no unity crossing, gain margin 6.49 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 18 of 18 |
+| Bias-loop gain margin, five loads, both ranges and ESR extremes (own row) | 6 dB | 6.49 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 60 of 60 |
+| Bias-loop least distance from -1 (own row) | 0.5 | 0.526 (same point) | 60 of 60 |
+| Peak bias-loop gain (own row) | -0.915 dB | -6.46 dB (same point) | 60 of 60 |
+| Bias-loop gain margin, 8 mismatch samples at 20 mA, 200 mOhm (own row) | 6 dB | 6.95 dB (slow) | 24 of 24 |
+| Peak bias-loop gain, same samples (own row) | -0.915 dB | -6.48 dB (slow) | 24 of 24 |
+| Bias-loop gain margin, 8 mismatch samples at fast, 1 mA, 20 mOhm (own row) | 6 dB | 6.13 dB | 8 of 8 |
+| Bias-loop least distance from -1, same samples (own row) | 0.5 | 0.506 | 8 of 8 |
 | First-stage gain, FB to VG, 8 mismatch samples (own row) | above 0 | 156.4 V/V (slow, 10 uA) | 24 of 24 |
+
+The four planted faults were each caught in the same run: a mirror drawn
+with four output fingers (LVS of the drawn core), a string run of the wrong
+length (quiescent row), a replica M55 entered 1.2 um wide (undershoot row,
+63 to 66 mV at the fast corner) and a search decision stored without its
+inversion (logic bench).
 
 The adaptive-bias loop never reaches 0 dB, so its phase margin reads
 180 degrees, and it is judged by its gain margin and its least distance from
 -1, which the stability bench prints for both loops. Two of the five output
-fingers of the mirror are filtered (section 3). That raised the bias loop's
-gain margin at the slow corner and 20 mA from 1.9 dB, read in the design
-review's rerun of the previous circuit, to 7.2 dB in this run. At the fast
-corner, 1.8 V range and 20 mOhm the undershoot rose from 42.1 mV in that
-rerun to 55.8 mV here, both with the extracted core. The gain margin in
-mismatch was drawn at 20 mA and 200 mOhm, the worst point before the
-filter, and not at fast, 1 mA, 20 mOhm, the worst nominal point now. The plan's design budget of
-10 dB is not reached, and neither is its budget of 55 degrees of main-loop
-margin at mid load (design failure notes 1.23 and 3.11). The load regulation
-on the 1.2 V range is 1.03 mV/mA with the extracted core (1.2034 V at
-10 uA and 1.1829 V at 20 mA in the `sense` run below) against a target of 0.3 mV/mA (note 1.24). The search rounds, because
-FBN is placed half a unit below its tap. At the typical corner the eight
-samples of this run end -2.17 to +3.78 mV from 1.2 V (mean +0.67 mV),
-where the truncating search of the previous string ended 0 to 3.9 mV low in
-the CI run that the design review read.
+fingers of the mirror are filtered (section 3). The filter capacitor was
+raised from 1.2 pF to 1.7 pF, because mismatch samples at the fast corner
+and 1 mA, the least nominal margin, fell to 5.9 dB. That leaves the
+undershoot at the fast corner 0.5 mV within its limit (design failure note
+4.7). The plan's design budget of 10 dB is not reached, and neither is its
+budget of 55 degrees of main-loop margin at mid load (notes 1.23 and 3.11).
+The load regulation on the 1.2 V range is 1.03 mV/mA with the extracted core
+(1.2034 V at 10 uA and 1.1829 V at 20 mA in the `sense` run below) against
+a target of 0.3 mV/mA (note 1.24). The current efficiency misses its
+stretch target, because the diodes, the replica and the tail all scale with
+the pass ratio, and a ratio high enough to meet it raised the undershoot
+over its limit (note 4.8). The search rounds, because FBN is placed half a
+unit below its tap. At the typical corner the eight samples of this run end
+-2.17 to +3.78 mV from 1.2 V (mean +0.67 mV).
 
 The `sense` bench (`signoff sim signoff/belay_rail.toml sense --corner typ`,
-extracted core, the other blocks as schematics, circuit of commit 1ba78a1) measures
+extracted core, the other blocks as schematics, circuit of commit 1ba78a1,
+whose operating point the later filter capacitor does not move) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
 It gives the replica current I55 x M / Io and the tail boost Iv / I55 shown
 below.
@@ -113,8 +128,8 @@ The core, `ecm_buffer` and `abl_mirror`, is drawn by one Magic script each
 beta pair are placed in common centroid with dummy fingers, and the 2.5:1
 PMOS mirror is one row of seven equal 2 um fingers with the two of the
 diode at the centre and a dummy at each end (X W V D W D V W X). Two output
-fingers (V) take their gate through 200 kOhm of rhigh and 1.2 pF of MIM
-capacitor, a pole near 0.66 MHz that damps the adaptive-bias loop, and the
+fingers (V) take their gate through 200 kOhm of rhigh and 1.7 pF of MIM
+capacitor, a pole near 0.46 MHz that damps the adaptive-bias loop, and the
 other three (W) stay on the diode's gate, so that the tail still follows a
 fast load step. Cascodes on a
 bias of the buffer's own hold VIN off the pull-downs and off the mirror's
@@ -125,12 +140,12 @@ ISENSE) are estimated on the hand-written top level, so drawing a leaf
 removes only its own wiring.
 
 The figures below come from `signoff run signoff/belay_core.toml` in the
-CI run of commit 1ba78a1 (SIGNOFF PASS), on the extracted layout.
+CI run of commit 2182c6a (SIGNOFF PASS), on the extracted layout.
 
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
 | ecm_buffer | 5847 um2 | 376 fF | clean | match |
-| abl_mirror | 3359 um2 | 81 fF | clean | match |
+| abl_mirror | 3627 um2 | 85 fF | clean | match |
 
 The row `core_offset` runs the extracted core with the pass devices as a
 unity-gain follower at 1 mA, started 100 mV low, and reads |VOUT - VREF|
@@ -158,8 +173,19 @@ hand. `make layout` draws the core, runs DRC, LVS and extraction through
 signoff and redraws the PNGs, and `make rules` runs the project's own rule
 scripts on it. `make crossings`, `make stress` and `make trim32` are the
 verification runs outside CI, and `doc/verification.rst` records their
-results. `make model` stops with a message, because the model is not built
-yet.
+results.
+
+`make model` fits the timed SystemVerilog model (`model/belay_rail_model.sv`)
+from block runs of the extracted core and the schematic blocks at the
+typical corner, runs the 10 uA to 20 mA step on the model in Icarus and on
+the transistors in ngspice, and prints both undershoots and their
+difference. `doc/model.rst` describes the model. `make logic` runs the
+self-checking bench of trim_sar around the model and the reset test in
+Icarus, and `make flow` takes trim_sar through the OpenROAD flow on
+sg13g2_stdcell at the slow and fast corners. `make plot-runs` and
+`make plots` make the runs and draw the plots of the datasheet, and
+`make range` runs the range change. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 5. Tools
 
@@ -167,16 +193,16 @@ The project needs the sign-off command `signoff`, which is installed on the
 project's machines, together with xschem, ngspice with XSPICE and d_cosim,
 Verilator and a C++ compiler (the trim search runs trim_sar as a Verilator
 library through ngspice's `vlnggen`), Icarus Verilog, Yosys, Magic, the
-klayout Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+klayout Python module (`$PYTHON_EXE`), OpenROAD with its flow scripts
+under `$FLOW_HOME` (ihp-sg13g2 platform) and the IHP SG13G2 kit under
+`$PDK_ROOT`. `make plots` installs matplotlib from PyPI into a venv under
+`build/`. Only a run whose last line reads SIGNOFF PASS is signed off.
 CI (`.ci/run`) runs both configurations whole, the rule scripts and the
-tests. On a clean clone of commit 1ba78a1 with an empty HOME it
-took 18.1 minutes (1084 s) on 8 cores on 2026-12-25 and ended with exit 0:
-belay_core SIGNOFF PASS, belay_rail SIGNOFF OPEN with only the rows of the
-model, the logic bench and the flow open, no violation from the rule scripts
-and 167 tests passed. The runs are single-threaded, so a 2-core machine
-takes about four times as long, about 72 minutes, within the 120 minutes
-after which CI is cut off. A second CI run on a clean clone of commit
-b305a8b, which changed only records and a comment, took 17.2 minutes (1029
-s) and ended the same way. Items that are still open are listed in
-`signoff/pending`, which CI prints.
+tests. On a clean clone of commit 2182c6a with an empty HOME it took
+23.6 minutes (1414 s) on 8 cores on 2026-12-25 and ended with exit 0:
+belay_core SIGNOFF PASS, belay_rail SIGNOFF PASS with its three planted
+faults caught, no violation from the rule scripts and 241 tests passed. The
+runs are single-threaded, so a 2-core machine takes about four times as
+long, about 95 minutes, within the 120 minutes after which CI is cut off.
+The figures that stay unmet, the efficiency stretch row and the shifter
+inputs' length, are listed in `signoff/pending`, which CI prints.
