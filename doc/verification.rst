@@ -655,7 +655,45 @@ The errors fall into 2 mV bins as counted in the following table.
 - No sample printed a stall, a restart or a held-output motion
   (``hold_motion_uv`` is 0 in every sample).
 
-5. Open items
+5. Range change and datasheet runs
+==================================
+
+The range change of the design review's RV-05 was run with ``make range``
+at the typical corner on commit 51a6594, extracted core with the other
+blocks as schematics, with 1.2 pF in the mirror filter. The ``range`` bench
+of ``benches/plots/plots.toml`` switches SEL18 through 1 kOhm with a 100 ns
+edge at 150 us and measures the time from the pin's mid level to the last
+entry of VOUT into 2 % of its new value. The times are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - 1.2 to 1.8 V
+     - 1.8 to 1.2 V
+   * - 10 uA
+     - 14.7 us
+     - 25.06 ms
+   * - 1 mA
+     - 14.9 us
+     - 270 us
+   * - 20 mA
+     - 19.0 us
+     - 13.1 us
+
+A downward change is the discharge of 470 nF by the load and the ladder.
+Every run starts at 10 uA and ramps to its load in 1 us, and the bench uses
+the start-up bench's tolerances (doc/failures.rst, 4.6).
+
+``make plot-runs`` ran the ``step_wave``, ``psrr_sweep`` and ``quiescent``
+benches at the typical corner and the stability bench at the typical and
+slow corners on commit 2182c6a. Their undershoot, PSRR at 1 MHz and loop
+margins equal those of the CI run of the same commit. ``make plots`` drew
+the datasheet's PNGs from these runs and the 32-sample trim run of section 4,
+and gave a figure of merit of 192.4 ps against the reference design's 4 ps.
+
+6. Open items
 =============
 
 The items that remain are gathered in the following table and listed in
