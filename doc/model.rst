@@ -164,4 +164,7 @@ transistors' from 42.4 to 52.4 mV (difference 3.07 %). The undershoot row
 misses at the fast corner (63.1 to 66.2 mV over both ranges and both ESR
 values) and holds at the typical (at most 53.0 mV) and slow (at most
 47.3 mV) corners, in ``signoff sim signoff/belay_rail.toml loadstep
---corner typ,slow,fast`` on a patched copy.
+--corner typ,slow,fast`` on a patched copy. In the CI run of commit
+2182c6a, on the 1.7 pF filter, signoff's fault check caught it by the
+undershoot row with up to 73.0 mV at the fast corner (4 of 12 runs over the
+limit).

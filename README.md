@@ -84,9 +84,11 @@ benches. Every run gave a value. The datasheet,
 
 The four planted faults were each caught in the same run: a mirror drawn
 with four output fingers (LVS of the drawn core), a string run of the wrong
-length (quiescent row), a replica M55 entered 1.2 um wide (undershoot row,
-63 to 66 mV at the fast corner) and a search decision stored without its
-inversion (logic bench).
+length (quiescent row, up to 9.88 uA), a replica M55 entered 1.2 um wide
+(undershoot row, up to 73.0 mV at the fast corner, 4 of 12 runs over the
+limit) and a search decision stored without its inversion (logic bench,
+6 failures), with the drawn core extracted and the other blocks as
+schematics.
 
 The adaptive-bias loop never reaches 0 dB, so its phase margin reads
 180 degrees, and it is judged by its gain margin and its least distance from
