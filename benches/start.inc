@@ -179,10 +179,10 @@
 .nodeset v(xdut.xfb.tree18_4)={vnom*221/666}
 .nodeset v(xdut.vg)={vdd - 0.8}
 .nodeset v(xdut.vr)={vdd - 0.8}
-.nodeset v(xdut.tail)=1.3
-.nodeset v(xdut.isense)=1.1
-.nodeset v(xdut.xbuf.a)=0.6
-.nodeset v(xdut.xbuf.b)=0.63
+.nodeset v(xdut.tail)=1.11
+.nodeset v(xdut.isense)=0.87
+.nodeset v(xdut.xbuf.a)=0.457
+.nodeset v(xdut.xbuf.b)=0.459
 .nodeset v(xdut.xbuf.pu)={vdd - 1.0}
 .nodeset v(xdut.xbuf.yg)={vdd - 0.21}
 .nodeset v(xdut.xbuf.yr)={vdd - 0.21}

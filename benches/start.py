@@ -44,12 +44,17 @@ def nodesets(prefix, name):
         for (level, node), tap in tree_taps(base).items():
             where = f"{tree}_{level}" if node is None else f"{tree}_{level}[{node}]"
             sets.append((f"v({prefix}xfb.{where})", f"{{vnom*{tap}/{UNITS}}}"))
-    # Analog nodes at their levels for a load of a few mA, between the
-    # extremes of 10 uA and 20 mA, so that the first Newton step keeps the
-    # pass device's gate, and so its current, in range.
+    # Gate and mirror nodes at their levels for a load of a few mA, between
+    # the extremes of 10 uA and 20 mA, so that the first Newton step keeps
+    # the pass device's gate, and so its current, in range. Around the whole
+    # regulator the tail, the pair's drains and ISENSE start at their 10 uA
+    # levels, since from their few-mA levels the 1.8 V range at 2.0 V and
+    # 105 C found no operating point. The hand-wired benches keep the few-mA
+    # levels, from which every stability point converges.
+    tail, isense, side_a, side_b = (1.11, 0.87, 0.457, 0.459) if prefix else (1.3, 1.1, 0.6, 0.63)
     sets += [(f"v({prefix}vg)", "{vdd - 0.8}"), (f"v({prefix}vr)", "{vdd - 0.8}"),
-             (f"v({prefix}tail)", 1.3), (f"v({prefix}isense)", 1.1),
-             (f"v({prefix}xbuf.a)", 0.6), (f"v({prefix}xbuf.b)", 0.63),
+             (f"v({prefix}tail)", tail), (f"v({prefix}isense)", isense),
+             (f"v({prefix}xbuf.a)", side_a), (f"v({prefix}xbuf.b)", side_b),
              (f"v({prefix}xbuf.pu)", "{vdd - 1.0}"), (f"v({prefix}xbuf.yg)", "{vdd - 0.21}"),
              (f"v({prefix}xbuf.yr)", "{vdd - 0.21}"), (f"v({prefix}xabl.pd)", "{vdd - 0.95}"),
              (f"v({prefix}xabl.pg)", "{vdd - 0.95}")]

@@ -24,8 +24,8 @@ set xmb1_w     8.0
 set xmb0_w     2.5
 set pu_w       4.0   ;# XMPU, XMPG, XMPR
 set pu_l       2.0
-set cap_w      14.0  ;# XCVR
-set cap_l      14.0
+set cap_w      12.0  ;# XCVR
+set cap_l      12.0
 
 # Finger maps, left to right, as gate nets (X for a dummy, < or > for a
 # diode) and strip nets. Net A is the drain of XM1, XMNA and XMXA, net B that

@@ -123,11 +123,12 @@ T {Shunt diodes of 5 x M50 set the gate pole at 10 uA. The
 100 nA limiters (50 nA left 52 degrees at 10 uA) cut them out
 above about 200 uA, because a shunt current at VR adds to the
 bias-loop gain.} 2200 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -350 0 0 {name=CVR model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -350 0 0 {name=CVR model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -380 0 1 {name=l73 lab=VR}
 C {lab_pin.sym} 2000 -320 0 1 {name=l74 lab=GND}
-T {0.3 pF on VR rolls off the bias loop above a few MHz,
-where the delayed pull-up left it near 0 dB} 1900 -290 0 0 0.2 0.2 {}
+T {0.22 pF on VR rolls off the bias loop above a few MHz,
+where the delayed pull-up left it near 0 dB. More
+slows VR, and so the tail, at a load step.} 1900 -290 0 0 0.2 0.2 {}
 T {Pull-down cascodes and their bias} 1300 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=MCG l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 1 {name=l75 lab=VG}
