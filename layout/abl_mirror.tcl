@@ -22,7 +22,7 @@ set mirror_row  {X W V D W D V W X}
 set filter_w    0.5
 set filter_l    34.0
 set filter_dx   2.0
-set filter_cap  31.0
+set filter_cap  34.0
 
 # ----------------------------------------------------------------------------
 # Floorplan

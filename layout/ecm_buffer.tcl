@@ -20,7 +20,7 @@ set limit_w    1.0   ;# XMLG, XMLR, XMBC
 set bias_l     8.0   ;# XMLG, XMLR, XMBC, XMB1, XMB0
 set clamp_w    4.5   ;# XMXG, XMXR
 set clamp_l    0.5
-set xmb1_w     8.0
+set xmb1_w     10.0
 set xmb0_w     2.5
 set pu_w       4.0   ;# XMPU, XMPG, XMPR
 set pu_l       2.0

@@ -14,8 +14,8 @@ module belay_rail_model #(
     parameter real TAP_18         = 220.96,       // FB tap of the 1.8 V range at code 0
     parameter real TAP_FBN        = 332.5,        // trim compare tap
     parameter real R_STRING       = 1.6e6,        // string, VOUT to GND, Ohm
-    parameter real FF_GAIN        = 0.941597,     // FB / VOUT above the feed-forward corner
-    parameter real TAU_FF         = 1.76051e-06,  // feed-forward corner, s
+    parameter real FF_GAIN        = 0.923038,     // FB / VOUT above the feed-forward corner
+    parameter real TAU_FF         = 1.01357e-06,  // feed-forward corner, s
 
     // Pass device in EKV form, diode and replica (pass_dc)
     parameter real PASS_IS        = 0.000578721,  // specific current, A
@@ -25,24 +25,24 @@ module belay_rail_model #(
     parameter real REPLICA        = 2021.92,      // Mp / M55
 
     // Gate and replica nodes over the step's swing (gate_tran)
-    parameter real C_GATE         = 5.84723e-12,  // VG, F
-    parameter real C_REPLICA      = 2.57091e-13,  // VR, F
+    parameter real C_GATE         = 5.84752e-12,  // VG, F
+    parameter real C_REPLICA      = 2.57441e-13,  // VR, F
 
     // Buffer gate current against FB error (buffer_dc, buffer_ac)
-    parameter real FB_BALANCE     = 0.599942,     // FB at zero gate current, V
-    parameter real GM_VOLTS       = 0.0161338,    // tail / gm with no tail, V
-    parameter real GM_OHMS        = 417.774,      // growth of tail / gm with the tail, V/A
-    parameter real PULL_DOWN      = 1.24384,      // pull-down at 50 mV error / tail
-    parameter real PULL_UP        = 1.23623,      // pull-up at 50 mV error / tail
-    parameter real I_SHUNT        = 1.10001e-07,  // gate shunt, A
-    parameter real POLE_1UA       = 364195,       // first-stage pole at 1 uA of tail, Hz
-    parameter real POLE_EXPONENT  = 0.812115,     // growth of that pole, power of the tail
+    parameter real FB_BALANCE     = 0.599943,     // FB at zero gate current, V
+    parameter real GM_VOLTS       = 0.0157149,    // tail / gm with no tail, V
+    parameter real GM_OHMS        = 438.458,      // growth of tail / gm with the tail, V/A
+    parameter real PULL_DOWN      = 1.24099,      // pull-down at 50 mV error / tail
+    parameter real PULL_UP        = 1.23308,      // pull-up at 50 mV error / tail
+    parameter real I_SHUNT        = 1.11067e-07,  // gate shunt, A
+    parameter real POLE_1UA       = 385816,       // first-stage pole at 1 uA of tail, Hz
+    parameter real POLE_EXPONENT  = 0.789021,     // growth of that pole, power of the tail
 
     // Adaptive-bias tail (buffer_dc, mirror_tran)
-    parameter real I_FIXED        = 1.34981e-06,  // tail from IBIAS, A
-    parameter real BOOST_DIRECT   = 0.781982,     // unfiltered fingers, Iv / I55
-    parameter real BOOST_FILTERED = 1.62581,      // filtered fingers, Iv / I55
-    parameter real TAU_FILTER     = 5.05435e-07,  // mirror gate filter, s
+    parameter real I_FIXED        = 1.58818e-06,  // tail from IBIAS, A
+    parameter real BOOST_DIRECT   = 0.791399,     // unfiltered fingers, Iv / I55
+    parameter real BOOST_FILTERED = 1.62189,      // filtered fingers, Iv / I55
+    parameter real TAU_FILTER     = 6.13174e-07,  // mirror gate filter, s
 
     // Output capacitor and its ESR
     parameter real C_OUT          = 470e-9,       // F

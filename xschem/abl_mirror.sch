@@ -65,14 +65,13 @@ C {lab_pin.sym} 1800 -370 0 1 {name=l26 lab=PR}
 C {sg13g2_pr/rhigh.sym} 2000 -400 0 0 {name=RF2 w=0.5e-6 l=34e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -430 0 1 {name=l27 lab=PR}
 C {lab_pin.sym} 2000 -370 0 1 {name=l28 lab=PG}
-T {2 x 100 kOhm and 1.45 pF: a pole near 0.55 MHz,
+T {2 x 100 kOhm and 1.7 pF: a pole near 0.46 MHz,
 so the bias loop above the main crossover keeps
 only the direct 3/5 of its gain. A filter on all
 five fingers raised the typical undershoot to 80 mV.
-1.45 pF is the least that keeps 6 dB of bias-loop
-gain margin in fast samples at 1 mA, since a larger
-capacitor holds back the tail at a load step.} 1700 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -400 0 0 {name=CF model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X}
+1.2 pF left 5.9 dB of gain margin in fast samples
+at 1 mA, 2.4 pF 63 mV of undershoot at the fast corner.} 1700 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -400 0 0 {name=CF model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -430 0 1 {name=l33 lab=PG}
 C {lab_pin.sym} 2300 -370 0 1 {name=l34 lab=VIN}
 T {bottom plate on VIN} 2200 -340 0 0 0.2 0.2 {}

@@ -23,12 +23,14 @@ C {lab_pin.sym} -280 -400 0 1 {name=l2 lab=VIN}
 C {lab_pin.sym} -320 -400 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} -280 -370 0 1 {name=l4 lab=IBIAS}
 T {250 nA reference diode, long L for mirror accuracy} -440 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -200 0 0 {name=MB1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -200 0 0 {name=MB1 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} -280 -200 0 1 {name=l6 lab=VIN}
 C {lab_pin.sym} -320 -200 0 0 {name=l7 lab=IBIAS}
 C {lab_pin.sym} -280 -170 0 1 {name=l8 lab=TAIL}
-T {fixed tail Ib = 0.8 uA (3.2:1), sets the light-load tail} -440 -140 0 0 0.2 0.2 {}
+T {fixed tail Ib = 1 uA (4:1), sets the light-load tail, and
+so how fast the tail grows at a load step. It also dilutes
+the boost, which lowers the bias-loop gain at mid load.} -440 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=M1 l=1.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 520 -600 0 1 {name=l10 lab=TAIL}

@@ -60,14 +60,13 @@ FBN has equal unit and merged lengths on
 both sides. The kit's mismatch draws have a
 mean of one sigma, which raises a unit more
 than a long device.} 2780 -1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CFF model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1300 0 0 {name=CFF model=cap_cmim w=54.5u l=54.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1330 0 1 {name=lCFF_p sig_type=std_logic lab=FB}
 C {lab_pin.sym} 300 -1270 0 1 {name=lCFF_m sig_type=std_logic lab=VOUT}
-T {6 pF. Well above the 0.5 pF that cancels the FB pole:
+T {4.5 pF. Well above the 0.5 pF that cancels the FB pole:
 the lead keeps the main loop fast on the 1.8 V range
-and shunts the tail's coupling into FB. 6 pF gives the
-most main-loop margin at 1 mA, which sets the bias
-loop's gain margin there. Top plate on FB.} 240 -1220 0 0 0.25 0.25 {}
+and shunts the tail's coupling into FB. 4.5 pF rather
+than 3 pF gives 4 degrees more at 1 mA. Top plate on FB.} 240 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -1300 0 0 {name=CW_FB model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 -1330 0 1 {name=lCW_FB_p sig_type=std_logic lab=FB}
 C {lab_pin.sym} 600 -1270 0 1 {name=lCW_FB_m sig_type=std_logic lab=GND}
