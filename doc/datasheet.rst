@@ -23,8 +23,8 @@ regulator in which the drawn core (ecm_buffer and abl_mirror) is simulated
 from its Magic extraction and the pass array, the feedback ladder and the
 trim comparator from their schematics with estimated wire loads. signoff
 labels such figures as schematic figures, because the bench holds schematic
-cells. The sign-off figures come from the CI run of commit 2182c6a on
-2026-12-25 (``signoff run signoff/belay_rail.toml`` on a clean clone,
+cells. The sign-off figures come from the CI run of commit 7636864 on
+2026-12-26 (``signoff run signoff/belay_rail.toml`` on a clean clone,
 8 cores, SIGNOFF PASS). The other runs are listed in section 15.
 
 2. Pins
@@ -90,35 +90,40 @@ The following table holds the specification's rows at the three corners,
 with the worst value over each row's points (both ranges, both ESR extremes,
 both loads and the mismatch samples where the row has them). Rows marked
 stretch gate nothing. The figures come from the sign-off run of commit
-2182c6a, extracted core with the other blocks as schematics.
+7636864, extracted core with the other blocks as schematics.
 
 =================================== ================================ ========== ======== ======== ======== =====================
 Parameter                           Conditions                       Limit      typ      slow     fast     Status
 =================================== ================================ ========== ======== ======== ======== =====================
-Output error, untrimmed             10 uA and 20 mA, typical only    1.5 %      1.42     ..       ..       met
-Output error, untrimmed             10 uA and 20 mA                  3 %        1.42     1.34     1.72     met
-Undershoot                          10 uA to 20 mA, 100 ns edges     60 mV      44.55    36.82    59.54    met
-Main-loop phase margin              10 uA and 20 mA                  45 deg     56.2     55.7     56.7     met
+Output error, untrimmed             10 uA and 20 mA, typical only    1.5 %      1.41     ..       ..       met
+Output error, untrimmed             10 uA and 20 mA                  3 %        1.41     1.33     1.71     met
+Undershoot                          10 uA to 20 mA, 100 ns edges     60 mV      39.67    33.09    52.87    met
+Undershoot at 2.0 V input, 105 C    10 uA to 20 mA, 100 ns edges     60 mV      54.38    54.44    54.52    met, note 2
+Main-loop phase margin              10 uA and 20 mA                  45 deg     56.2     55.9     56.9     met
 Bias-loop phase margin              10 uA and 20 mA                  45 deg     note 1   note 1   note 1   met, note 1
-Start-up time to 2 %                VDDL on time or 200 us late      500 us     253.2    266.8    248.2    met
-Quiescent current                   10 uA load, typical only         5 uA       3.95     ..       ..       met
+Start-up time to 2 %                VDDL on time or 200 us late      500 us     253.1    266.8    248.1    met
+Quiescent current                   10 uA load, typical only         5 uA       4.50     ..       ..       met
 Output at 2.0 V input               1.8 V range, 20 mA, slow only    1.75 V     ..       1.776    ..       met
-PSRR at 1 MHz                       20 mA, 1.2 V range, 3.3 V input  30 dB      48.68    48.25    49.53    met
-Trimmed error                       1.2 V range, 1 mA, 8 samples     18 mV      3.78     4.18     3.56     met
-Untrimmed error                     1.2 V range, 1 mA, 8 samples     none (mV)  8.21     7.74     9.64     reported
+PSRR at 1 MHz                       20 mA, 1.2 V range, 3.3 V input  30 dB      48.87    48.47    49.70    met
+Trimmed error                       1.2 V range, 1 mA, 8 samples     18 mV      2.80     3.16     3.06     met
+Untrimmed error                     1.2 V range, 1 mA, 8 samples     none (mV)  7.70     7.27     9.01     reported
 Current efficiency                  20 mA                            99.7 %     99.52    99.46    99.52    missed (stretch)
-Line regulation                     VIN 2.0 to 3.6 V                 5 mV/V     0.48     0.54     0.43     met (stretch)
+Line regulation                     VIN 2.0 to 3.6 V                 5 mV/V     0.45     0.50     0.40     met (stretch)
 =================================== ================================ ========== ======== ======== ======== =====================
 
 Note 1: the adaptive-bias loop never reaches 0 dB, so it has no unity
 crossing and its phase margin reads 180 degrees. It is judged by its gain
 margin and its least distance from -1, which are given in section 5.
 
-The quiescent current includes the bench bias and the ladder. It is 3.56 uA
-on the 1.2 V range and 3.95 uA on the 1.8 V range. The current efficiency
+Note 2: a row of the project's own. It runs each corner's transistors,
+passives and logic supply at 2.0 V input and 105 C, a crossing that none of
+the three corners joins, on both ranges and at both ESR extremes.
+
+The quiescent current includes the bench bias and the ladder. It is 4.11 uA
+on the 1.2 V range and 4.50 uA on the 1.8 V range. The current efficiency
 misses its stretch target, because the regulator draws 95 uA (1.2 V range)
 and 97 uA (1.8 V range) beside a 20 mA load at the typical corner, and
-108 uA at the slow corner, against the 60 uA that 99.7 % allows. The rows
+109 uA at the slow corner, against the 60 uA that 99.7 % allows. The rows
 of the real-number model and of the trim logic are given in sections 13
 and 14.
 
@@ -137,25 +142,26 @@ run (extracted core). The crossover frequency is the typical one on the
 Load      ESR      Crossover Main PM (deg)         Main GM (dB)          Bias-loop GM (dB)
                    typ       typ / slow / fast     typ / slow / fast     typ / slow / fast
 ========= ======== ========= ===================== ===================== =====================
-10 uA     20 mOhm  8.4 kHz   59.1 / 67.2 / 59.2    39.4 / 36.3 / 43.4    34.6 / 35.6 / 33.0
-100 uA    20 mOhm  25.6 kHz  62.4 / 68.9 / 58.6    27.8 / 26.1 / 30.9    16.5 / 18.8 / 14.2
-1 mA      20 mOhm  100 kHz   51.7 / 52.4 / 49.0    19.2 / 18.8 / 19.9     8.9 /  9.8 /  6.5
-5 mA      20 mOhm  264 kHz   50.3 / 49.9 / 50.1    19.0 / 18.1 / 18.9    10.2 / 10.3 /  8.5
-20 mA     20 mOhm  556 kHz   56.2 / 55.7 / 56.7    22.2 / 20.6 / 22.1    10.7 /  7.6 / 12.5
-10 uA     200 mOhm 8.4 kHz   59.4 / 67.5 / 59.4    42.1 / 39.5 / 45.9    34.6 / 35.6 / 33.0
-100 uA    200 mOhm 25.6 kHz  63.2 / 69.8 / 59.2    31.0 / 30.1 / 33.7    16.5 / 18.9 / 14.3
-1 mA      200 mOhm 100 kHz   54.7 / 55.9 / 51.5    26.3 / 27.1 / 25.5     9.2 / 10.2 /  6.7
-5 mA      200 mOhm 266 kHz   58.1 / 58.7 / 56.6    38.0 / 32.2 / 38.0    11.2 / 11.6 /  9.3
-20 mA     200 mOhm 581 kHz   71.9 / 73.0 / 70.1    32.9 / 26.7 / 35.6    10.3 /  7.1 / 12.0
+10 uA     20 mOhm  9.6 kHz   56.2 / 64.7 / 57.5    39.3 / 36.1 / 43.8    36.9 / 38.1 / 35.2
+100 uA    20 mOhm  28.7 kHz  61.2 / 67.0 / 57.3    27.9 / 26.2 / 31.0    18.7 / 21.3 / 16.1
+1 mA      20 mOhm  102 kHz   53.8 / 54.1 / 52.0    19.9 / 19.4 / 20.9    10.4 / 11.3 /  7.7
+5 mA      20 mOhm  264 kHz   51.1 / 50.5 / 51.1    19.4 / 18.5 / 19.3    10.7 / 11.0 /  9.1
+20 mA     20 mOhm  557 kHz   56.3 / 55.9 / 56.9    22.5 / 20.9 / 22.3    10.4 /  7.3 / 12.2
+10 uA     200 mOhm 9.6 kHz   56.5 / 65.1 / 57.7    42.6 / 40.0 / 46.7    36.9 / 38.1 / 35.2
+100 uA    200 mOhm 28.7 kHz  62.1 / 68.1 / 57.9    31.8 / 31.0 / 34.3    18.8 / 21.4 / 16.2
+1 mA      200 mOhm 102 kHz   56.9 / 57.8 / 54.4    28.3 / 28.8 / 27.2    10.7 / 11.8 /  7.9
+5 mA      200 mOhm 267 kHz   58.9 / 59.4 / 57.6    38.8 / 32.8 / 39.1    11.8 / 11.1 /  9.9
+20 mA     200 mOhm 581 kHz   72.1 / 73.2 / 70.3    33.0 / 26.6 / 35.7    10.0 /  6.9 / 11.7
 ========= ======== ========= ===================== ===================== =====================
 
 The specification's phase-margin row holds at 10 uA and 20 mA. The project's
 own rows add 100 uA, 1 mA and 5 mA at 20 mOhm, where the least main-loop
-margin is 49.0 degrees (fast, 1 mA, 1.2 V range). The bias loop's least
-gain margin is 6.49 dB and its least distance from -1 is 0.526 (fast, 1 mA,
-1.2 V range, 20 mOhm), against the project's own limits of 6 dB and 0.5.
-In 8 mismatch samples at that point the bias loop keeps at least 6.13 dB
-and 0.506, and in 8 samples at 20 mA and 200 mOhm at least 6.95 dB (slow).
+margin is 50.5 degrees (slow, 5 mA, 1.2 V range). The bias loop's least
+gain margin is 6.92 dB and its least distance from -1 is 0.540 (slow,
+20 mA, 1.2 V range, 200 mOhm), against the project's own limits of 6 dB
+and 0.5. In 8 mismatch samples at that point the bias loop keeps at least
+6.74 dB, and in 8 samples at fast, 1 mA and 20 mOhm, its least nominal
+margin at that corner, at least 7.27 dB and 0.566.
 The design budgets of 55 degrees for the main loop and 10 dB for the bias
 loop are not reached at mid load.
 
@@ -178,13 +184,13 @@ load regulation over the 19.99 mA step is given in the following table.
 Range    typ              slow             fast
 ======== ================ ================ ================
 1.2 V    1.02 mV/mA       0.95 mV/mA       1.19 mV/mA
-1.8 V    1.55 mV/mA       1.55 mV/mA       1.80 mV/mA
+1.8 V    1.54 mV/mA       1.55 mV/mA       1.80 mV/mA
 ======== ================ ================ ================
 
-At the typical corner the 1.2 V output moves from 1.2034 V at 10 uA to
-1.1829 V at 20 mA. The fall is the offset that the buffer needs to drive the
+At the typical corner the 1.2 V output moves from 1.2035 V at 10 uA to
+1.1830 V at 20 mA. The fall is the offset that the buffer needs to drive the
 pass gate, divided by the ladder. Line regulation over the input range is
-0.48 mV/V (typ), 0.54 mV/V (slow) and 0.43 mV/V (fast) on the 1.2 V range,
+0.45 mV/V (typ), 0.50 mV/V (slow) and 0.40 mV/V (fast) on the 1.2 V range,
 from the line-regulation bench of the same run.
 
 The load step below was drawn from the ``step_wave`` bench at the typical
@@ -202,13 +208,13 @@ the sign-off run's load-step row at the same points.
 ======== ======== ================ ================ ================
 Range    ESR      Undershoot (mV)  Overshoot (mV)   Peak to peak (mV)
 ======== ======== ================ ================ ================
-1.2 V    20 mOhm  44.0             22.4             45.9
-1.2 V    200 mOhm 42.7             21.8             44.1
-1.8 V    20 mOhm  44.6             30.9             44.6
-1.8 V    200 mOhm 43.1             30.9             43.2
+1.2 V    20 mOhm  39.0             22.2             40.7
+1.2 V    200 mOhm 37.4             21.7             38.6
+1.8 V    20 mOhm  39.7             30.9             39.7
+1.8 V    200 mOhm 37.9             30.9             38.0
 ======== ======== ================ ================ ================
 
-On release the 1.2 V output passes its 10 uA value by 1.9 mV at
+On release the 1.2 V output passes its 10 uA value by 1.7 mV at
 20 mOhm, and the 1.8 V output returns to its 10 uA value without passing
 it.
 
@@ -224,10 +230,10 @@ following table.
 =========== ================ ================ ================ ================
 Frequency   10 uA, 20 mOhm   10 uA, 200 mOhm  20 mA, 20 mOhm   20 mA, 200 mOhm
 =========== ================ ================ ================ ================
-1 kHz       67.4 dB          67.4 dB          62.8 dB          62.8 dB
-10 kHz      48.9 dB          48.9 dB          47.1 dB          47.1 dB
-100 kHz     73.5 dB          73.5 dB          46.7 dB          46.7 dB
-1 MHz       96.9 dB          95.7 dB          48.7 dB          49.7 dB
+1 kHz       67.0 dB          67.0 dB          62.8 dB          62.8 dB
+10 kHz      47.5 dB          47.6 dB          47.1 dB          47.1 dB
+100 kHz     72.9 dB          72.9 dB          46.7 dB          46.7 dB
+1 MHz       96.9 dB          95.6 dB          48.9 dB          49.9 dB
 10 MHz      104.7 dB         90.5 dB          68.1 dB          53.7 dB
 =========== ================ ================ ================ ================
 
@@ -249,10 +255,10 @@ The worst times of the sign-off run are given in the following table.
 ========================= ======== ======== ========
 Case                      typ      slow     fast
 ========================= ======== ======== ========
-1.2 V, VDDL on time       57.2 us  224.5 us 48.3 us
-1.8 V, VDDL on time       63.6 us  243.5 us 51.8 us
-1.2 V, VDDL 200 us late   53.3 us  207.7 us 229.7 us
-1.8 V, VDDL 200 us late   253.2 us 266.8 us 248.2 us
+1.2 V, VDDL on time       57.1 us  224.5 us 48.0 us
+1.8 V, VDDL on time       63.5 us  243.4 us 51.7 us
+1.2 V, VDDL 200 us late   53.2 us  207.7 us 229.7 us
+1.8 V, VDDL 200 us late   253.1 us 266.8 us 248.1 us
 ========================= ======== ======== ========
 
 Each cell is the worse of the 10 uA and 20 mA loads. With VDDL late, the
@@ -272,8 +278,9 @@ sink current, so it takes about 0.6 V x 470 nF divided by the load current.
 The times from the SEL18 edge (its mid level, 100 ns edge behind 1 kOhm) to
 the last entry of VOUT into 2 % of its new value are given in the following
 table. They come from the ``range`` bench at the typical corner
-(``make range``, section 15), run before the mirror filter was raised from
-1.2 pF to 1.7 pF.
+(``make range``, section 15), run on an earlier circuit with a 1.2 pF
+mirror filter, 0.3 pF on VR and a fixed tail of 0.8 uA, and not repeated
+on the present one.
 
 ======== ================== ==================
 Load     1.2 to 1.8 V       1.8 to 1.2 V
@@ -299,16 +306,17 @@ The trim code moves the ladder tap by one unit resistor, about 3.6 mV
 (0.30 %) of the 1.2 V output a code, over codes -16 to +15 (-58 to
 +54 mV). The search runs once at 27 C, 3.3 V input and 1.2 V VDDL, on the
 1.2 V range at 1 mA, and the code is then held at the corner. The trimmed
-error is within 3.78 mV (typ), 4.18 mV (slow) and 3.56 mV (fast) over 8
+error is within 2.80 mV (typ), 3.16 mV (slow) and 3.06 mV (fast) over 8
 mismatch samples a corner in the sign-off run, where the untrimmed error
-reaches 9.64 mV.
+reaches 9.01 mV.
 
 The distribution of the trimmed error is taken from a longer run of 32
 mismatch samples at the typical corner (``make trim32 JOBS=2``, seed 1,
 commit 51a6594), extracted core with the other blocks as
 schematics and trim_sar as a Verilator library. Its statistics are given in
 the following table. The signed error is the held output less 1.2 V. That
-run had 1.2 pF in the mirror filter, which moves no settled output.
+run had 1.2 pF in the mirror filter, 0.3 pF on VR and a fixed tail of
+0.8 uA, and it was not repeated on the present circuit.
 
 =============================== ======== ======== ======== ===============
 Figure                          Mean     Sigma    Worst    Worst sample
@@ -340,10 +348,10 @@ inputs for belay-rail are given in the following table.
 Input                            belay-rail         Reference design
 ================================ ================== ==================
 Co                               470 nF             470 nF
-dVo,pp                           45.9 mV            25 mV
-IQ,min                           3.56 uA            0.9 uA
+dVo,pp                           40.7 mV            25 mV
+IQ,min                           4.11 uA            0.9 uA
 dIo                              19.99 mA           50 mA
-FOM                              192.4 ps           4 ps
+FOM                              196.9 ps           4 ps
 ================================ ================== ==================
 
 dVo,pp is the peak to peak of the 1.2 V output at 20 mOhm over both edges
@@ -367,17 +375,17 @@ pass array, the ladder and the comparator remain schematics. Two output
 fingers of the mirror take their gate through 200 kOhm of rhigh and 1.7 pF
 of MIM capacitor, which damps the adaptive-bias loop. The figures in the
 following table come from ``signoff run signoff/belay_core.toml`` in the
-CI run of commit 2182c6a (SIGNOFF PASS), on the extracted layout.
+CI run of commit 7636864 (SIGNOFF PASS), on the extracted layout.
 
 ============= ========== ================= ======= =======
 Cell          Area       Extracted wiring  DRC     LVS
 ============= ========== ================= ======= =======
-ecm_buffer    5847 um2   376 fF            clean   match
+ecm_buffer    6012 um2   378 fF            clean   match
 abl_mirror    3627 um2   85 fF             clean   match
 ============= ========== ================= ======= =======
 
 The unity-gain offset of the extracted core with the pass devices at 1 mA
-(row ``core_offset``) is 0.33 to 5.37 mV over 8 mismatch samples at each
+(row ``core_offset``) is 0.15 to 5.00 mV over 8 mismatch samples at each
 corner, against 12 mV. The two cells are shown below, drawn by
 ``layout/png.py`` from their GDS.
 
@@ -398,14 +406,14 @@ the following table.
 =========================== ============ ================ ================ ======= ========
 Case                        Model (mV)   Transistors (mV) Difference (%)   Limit   Status
 =========================== ============ ================ ================ ======= ========
-10 uA to 20 mA step, typ    45.33        44.01            3.00             20 %    met
+10 uA to 20 mA step, typ    40.77        38.99            4.58             20 %    met
 =========================== ============ ================ ================ ======= ========
 
 The figures come from the ``model`` bench of the sign-off run of commit
-2182c6a. It fits the model from block runs of the extracted core and the
+7636864. It fits the model from block runs of the extracted core and the
 schematic blocks at the typical corner, then runs the step on the 1.2 V
 range at 20 mOhm in Icarus and on the transistors. The settled output error
-is 1.484 % in the model and 1.423 % on the transistors. The equations, the
+is 1.481 % in the model and 1.415 % on the transistors. The equations, the
 block run behind each parameter and the model's limits are described in
 ``doc/model.rst``.
 
@@ -432,7 +440,7 @@ Detailed-route violations        0         0            met
 ================================ ========= ============ ========
 
 The figures come from the ``logic`` and ``flow`` benches of the sign-off
-run of commit 2182c6a. The bench searches six tester targets set from the
+run of commit 7636864. The bench searches six tester targets set from the
 model's own output, which need the codes -16, -5, -1, 0, +5 and +15, and
 checks the pins during reset. The reset test drives every input unknown
 and then random through reset and reads the eight output bits at every
@@ -450,14 +458,14 @@ The figures of this datasheet come from the runs in the following table.
 ================== ================================================ =========================== =========
 Run                Command                                          Sections                    Netlist
 ================== ================================================ =========================== =========
-sign-off, 2182c6a  ``signoff run signoff/belay_rail.toml`` in CI    4, 5, 6, 8, 10, 13, 14      note 2
-core, 2182c6a      ``signoff run signoff/belay_core.toml`` in CI    12                          extracted
-trim32, 51a6594    ``make trim32 JOBS=2``                           10                          note 2
-plots, 2182c6a     ``make plot-runs``                               5, 6, 7, 11                 note 2
-range, 51a6594     ``make range``                                   9                           note 2
+sign-off, 7636864  ``signoff run signoff/belay_rail.toml`` in CI    4, 5, 6, 8, 10, 13, 14      note 3
+core, 7636864      ``signoff run signoff/belay_core.toml`` in CI    12                          extracted
+trim32, 51a6594    ``make trim32 JOBS=2``                           10                          note 3
+plots, 7636864     ``make plot-runs``                               5, 6, 7, 11                 note 3
+range, 51a6594     ``make range``                                   9                           note 3
 ================== ================================================ =========================== =========
 
-Note 2: extracted core (ecm_buffer and abl_mirror), with the pass array, the
+Note 3: extracted core (ecm_buffer and abl_mirror), with the pass array, the
 ladder and the comparator as schematics with estimated wire loads.
 
 ``make plot-runs`` runs the ``step_wave`` and ``psrr_sweep`` benches of
@@ -467,12 +475,14 @@ stability bench at the typical and slow corners at the points of the loop
 plot. ``make plots`` then draws the PNGs of ``doc/img`` with
 ``doc/plots.py`` and prints the figure of merit. The make target puts
 matplotlib into a venv under ``build/``, and the script exits non-zero when
-a data file is missing or garbled. The PNGs of this datasheet were drawn by
-``make plots TRIM_RUN=...`` with the trim32 run's folder. ``make range``
-runs the ``range`` bench and prints its table into ``build/range.txt``.
+a data file is missing or garbled. The curves of this datasheet were drawn
+by ``doc/plots.py`` from the plot runs, and the trim histogram from the
+trim32 run's folder. ``make range`` runs the ``range`` bench and prints its
+table into ``build/range.txt``.
 The step, PSRR, quiescent and range runs were made at the typical corner
 only and the stability run at the typical and slow corners. The plot runs
-were made on commit 2182c6a, the circuit of the sign-off run, and give the
+were made on commit 7636864, the circuit of the sign-off run, and give the
 same undershoot, PSRR at 1 MHz and loop margins as its rows. The range run
 was made on commit 51a6594, whose mirror filter held 1.2 pF in place of
-1.7 pF. None of them is part of CI.
+1.7 pF, with 0.3 pF on VR and a fixed tail of 0.8 uA in place of 0.22 pF
+and 1 uA. None of them is part of CI.

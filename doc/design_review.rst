@@ -302,9 +302,7 @@ the following table.
      - high
      - Two of the five output fingers of the 2.5:1 mirror take their gate
        through 200 kOhm of rhigh and 1.7 pF of MIM capacitor, a pole near
-       0.46 MHz, and the other three stay direct. The capacitor was 1.2 pF
-       until mismatch samples at the least nominal margin (fast, 1 mA,
-       20 mOhm) fell to 5.9 dB. The DC ratio is kept, so
+       0.46 MHz, and the other three stay direct. The DC ratio is kept, so
        the tail boost and the load regulation are unchanged. The filter is
        drawn in ``layout/abl_mirror.tcl``.
      - The rows ``gain_margin_bias`` (both loads, ranges and ESR extremes at
@@ -362,3 +360,9 @@ the following table.
        threshold sits half a step above the target and the search keeps
        the nearest code.
      - ``trimmed_error`` with the signed error of each sample printed.
+   * - RV-17
+     - ss, 2.0 V, 105 C, 1.8 V range, 20 mOhm: 62.4 mV of undershoot. No
+       sign-off corner joins 105 C with 2.0 V.
+     - medium
+     - Fixed tail from 0.8 to 1 uA, VR capacitor from 0.3 to 0.22 pF.
+     - ``undershoot_hot_low_input`` at three corners.

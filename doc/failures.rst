@@ -911,3 +911,68 @@ named.
 The stretch row can be met only by missing the binding undershoot row, so
 the design keeps the ratio of 2000 and the efficiency stays listed as
 unmet.
+
+4.9 Undershoot over 60 mV at 2.0 V input and 105 C
+--------------------------------------------------
+
+The sign-off corners pair 105 C with 3.6 V only. At 2.0 V and 105 C the
+load step undershot by 61.27 mV (ss, 1.2 V range, 20 mOhm), and the 1.8 V
+range there found no operating point (``signoff sim`` of the loadstep
+bench at the slow corner with vdd 2.0 and temp 105). At the low input and
+high temperature the pass gate must travel further, and it moves only once
+the tail has grown: VR is pulled down first, M55 and the mirror raise the
+tail, and two of the five mirror fingers wait behind the filter. The tail
+starts from its light-load value of about 1.35 uA, and the 0.3 pF on VR
+slows the replica node. The extracted buffer adds about 4 mV against its
+schematic, 2.8 mV of it from the wiring of nodes A and B.
+
+(1) A diode-connected PMOS across the filter resistor (hv 2 um and 8 um
+wide, lv 2 um) gave 61.74 to 62.41 mV against 61.70 mV in a 104 us rerun
+of the same deck, since the filtered gate lags by a threshold only once the
+tail is already growing.
+
+The other attempts were screened on the schematic core, by the undershoot
+at 2.0 V and 105 C with each corner's transistors at 20 mOhm and by the
+bias-loop gain margin in the 8 fast samples at 1 mA, against 57.45 mV and
+6.26 dB for the design.
+
+- Filter capacitor 1.2 pF: 54.17 mV, 6.04 dB.
+- Pull-up mirror (``XMPU``, ``XMPG``, ``XMPR``) at 2 um by 1 um: 57.18 mV,
+  6.07 dB.
+- Feed-forward capacitor 6 pF: 56.25 mV, 6.51 dB.
+- VR capacitor 0.22 pF: 55.97 mV, 6.26 dB.
+- Feed-forward 8 pF, VR 0.22 pF and filter 1.2 pF: 50.70 mV, 5.85 dB.
+- (2) Feed-forward 6 pF, VR 0.22 pF and filter 1.45 pF: 53.18 mV, 6.34 dB.
+- (3) Fixed tail ``XMB1`` 10 um wide (1 uA from IBIAS), VR 0.22 pF, filter
+  and feed-forward unchanged: 51.12 mV, 7.32 dB, with 4.42 uA of quiescent
+  current (typical, 1.8 V range).
+- Fixed tail 12 um wide with the same: 48.03 mV, 8.34 dB, but 4.95 uA of
+  quiescent current against the 5 uA row.
+
+Set (2) went through CI (commit 8d245d3). The hot row was met at
+58.03 mV, but the main loop's mid-load row fell to 44.79 degrees (slow,
+5 mA, 20 mOhm, 1.2 V range) against 49.9 before. The screens had looked at
+the fast corner alone, where the feed-forward capacitor helped, while at
+the slow corner it raised the crossover at 5 and 20 mA by about 10 % and
+cost about 4 degrees there. In the same run slow trim sample 7 stopped with
+a time step too small at 330 us of its search, and the patched copy of the
+string fault found no quiescent operating point, so the fault was not
+caught. Set (3) was kept. A larger fixed tail starts the tail's growth from
+a higher current, and it dilutes the boost, which lowers the bias loop's
+gain at mid load, so the gain margin rises where the filter had to buy it.
+The main loop's margin at slow, 5 mA is 52.2 degrees on the schematic,
+against 51.5 for the design. In the CI run of commit 7636864 (extracted
+core) the worst undershoot at 2.0 V and 105 C is 54.52 mV (fast, 1.8 V
+range, 20 mOhm), the worst at the sign-off corners 52.87 mV (fast), the
+bias loop's gain margin in the fast samples at 1 mA 7.27 dB, the least
+mid-load main-loop margin 50.5 degrees and the quiescent current 4.50 uA
+(typical, 1.8 V range).
+
+The 1.8 V range at 2.0 V and 105 C, ss, still found no operating point from
+the start nodesets, and the ones that converged depended on single start
+values. Around the whole regulator the tail, the pair's drains and ISENSE
+now start at their 10 uA levels, and all 24 loadstep operating points at
+the three corners and at 2.0 V and 105 C converge, as do 18 more at 20 mA
+and the three inputs. In the hand-wired stability bench that start lost
+four typical 1.8 V points, so it keeps the few-mA start, from which all 60
+points converge.

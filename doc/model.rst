@@ -121,9 +121,10 @@ when a run, a file or a fit fails.
 ==========
 
 The figures below were printed by ``signoff sim signoff/belay_rail.toml
-model --corner typ -j 1 --out build/model_typ`` on commit 3a2cebd, with
-1.7 pF in the mirror filter. The transistor figures come from the extracted
-core with the other blocks as schematics. The bench took 107 s of one core.
+model --corner typ -j 1 --out build/model_typ`` on commit 7636864, with
+a fixed tail of 1 uA, 0.22 pF on VR and 1.7 pF in the mirror filter. The
+transistor figures come from the extracted core with the other blocks as
+schematics. The parameter defaults of the model are this run's fit.
 
 .. list-table::
    :header-rows: 1
@@ -132,24 +133,27 @@ core with the other blocks as schematics. The bench took 107 s of one core.
      - Model
      - Transistors
    * - Undershoot, 10 uA to 20 mA
-     - 45.33 mV
-     - 44.01 mV
+     - 40.77 mV
+     - 38.99 mV
    * - Settled output error
-     - 1.484 %
-     - 1.423 %
+     - 1.481 %
+     - 1.415 %
    * - Undershoot difference
-     - 3.00 % (limit 20 %)
+     - 4.58 % (limit 20 %)
      -
 
 The same bench was run once at the other two corners, outside the row, with
-``--corner slow`` and ``--corner fast``, on the earlier filter of 1.2 pF.
+``--corner slow`` and ``--corner fast``, on an earlier circuit with a
+1.2 pF filter, 0.3 pF on VR and a fixed tail of 0.8 uA.
 The model's undershoot was 38.6 mV against 35.6 mV at the slow corner
 (8.31 %) and 53.9 mV against 54.5 mV at the fast corner (0.95 %). On that
 filter the typical figures were 43.52 mV against 42.41 mV (2.63 %).
 
-The model's static output is low by 2.5 mV at 10 uA and by 1.9 mV at 1 mA
-against the operating points of the ``sense`` bench (1.2034 V and 1.1974 V),
-because the gate shunt is taken at its limit current at every drive. The
+With the fit of commit 3a2cebd, whose fixed tail was 0.8 uA, the model's
+static output was low by 2.5 mV at 10 uA and by 1.9 mV at 1 mA against the
+operating points of the ``sense`` bench (1.2034 V and 1.1974 V), because
+the gate shunt is taken at its limit current at every drive. This was not
+repeated on the present fit. The
 1.8 V range uses the feed-forward fit of the 1.2 V range. The model has no
 dropout region, so it holds only while VIN stays well above VOUT.
 
@@ -157,7 +161,8 @@ dropout region, so it holds only while VIN stays well above VOUT.
 ================
 
 ``tests/faults/replica_width.patch`` enters M55 1.2 um wide in place of
-1.8 um. The figures of this section were taken on the filter of 1.2 pF. In
+1.8 um. The figures of this section were taken on the earlier circuit with
+the filter of 1.2 pF, 0.3 pF on VR and a fixed tail of 0.8 uA. In
 the model bench at the typical corner the fitted REPLICA moved
 from 2022 to 2963, the model's undershoot from 43.5 to 54.0 mV and the
 transistors' from 42.4 to 52.4 mV (difference 3.07 %). The undershoot row
@@ -165,6 +170,6 @@ misses at the fast corner (63.1 to 66.2 mV over both ranges and both ESR
 values) and holds at the typical (at most 53.0 mV) and slow (at most
 47.3 mV) corners, in ``signoff sim signoff/belay_rail.toml loadstep
 --corner typ,slow,fast`` on a patched copy. In the CI run of commit
-2182c6a, on the 1.7 pF filter, signoff's fault check caught it by the
-undershoot row with up to 73.0 mV at the fast corner (4 of 12 runs over the
+7636864, on the present circuit, signoff's fault check caught it by the
+undershoot row with up to 63.8 mV at the fast corner (4 of 12 runs over the
 limit).

@@ -315,13 +315,15 @@ following cases are written down.
   The error comes from the load regulation, made worse at the hot fast
   corner with 2.0 V input.
 - ff_hot: the undershoot at 20 mOhm on the 1.8 V range is 56.7 mV against
-  60 mV with the 1.2 pF mirror filter of this run. The filter delays part
-  of the tail's rise (doc/failures.rst, 3.11). The filter is now 1.7 pF
-  (doc/failures.rst, 4.7), and the loadstep bench at ff_hot on the 1.8 V
-  range, rerun alone with ``signoff sim benches/crossings/crossings.toml
-  loadstep --corner ff_hot --at vsel=1``, gave 59.63 mV at 20 mOhm and
-  57.64 mV at 200 mOhm. The other crossings were not rerun on the new
-  filter.
+  60 mV on the circuit of this run. On the present circuit (commit
+  7636864, fixed tail 1 uA, 0.22 pF on VR, doc/failures.rst, 4.9) the
+  loadstep bench at ff_hot, rerun alone with ``signoff sim
+  benches/crossings/crossings.toml loadstep --corner ff_hot``, gives
+  52.15 mV at 20 mOhm and 49.97 mV at 200 mOhm on the 1.8 V range, and
+  51.01 mV and 49.18 mV on the 1.2 V range, with output errors of 1.80 %
+  and 1.94 %. The row ``undershoot_hot_low_input`` holds the same crossing
+  with each corner's own passives and logic supply in CI. The other
+  crossings were not rerun on the present circuit.
 - Every crossing: the current efficiency is 99.44 to 99.54 % against the
   99.7 % stretch target, as at the CI corners.
 - ff_hot: the comparator's kickback figure is 370 uV. It comes at the SAMPLE

@@ -39,8 +39,8 @@ The leaf cells are xschem schematics in `xschem/`, the top level
 
 ## 2. Results
 
-The figures below come from the CI run of 2026-12-25 on a clean clone of
-commit 2182c6a (`.ci/run`, empty HOME, 8 cores), from the spec table of
+The figures below come from the CI run of 2026-12-26 on a clean clone of
+commit 7636864 (`.ci/run`, empty HOME, 8 cores), from the spec table of
 its `signoff run signoff/belay_rail.toml`
 (`build/signoff/belay_rail/spec/table.md`), which ended SIGNOFF PASS. In
 every bench the drawn core (ecm_buffer and abl_mirror) is simulated from its
@@ -52,40 +52,41 @@ benches. Every run gave a value. The datasheet,
 
 | Row | Limit | Worst measured | Runs with a value |
 |---|---|---|---|
-| Output error, typical | 1.5 % | 1.42 % (1.2 V range) | 2 of 2 |
-| Output error, all corners | 3 % | 1.72 % (fast, 1.2 V range) | 6 of 6 |
-| Undershoot, 10 uA to 20 mA, 20 and 200 mOhm | 60 mV | 59.5 mV (fast, 1.8 V range, 20 mOhm) | 12 of 12 |
-| Main-loop phase margin | 45 deg | 55.7 deg (slow, 20 mA, 1.2 V range, 20 mOhm) | 24 of 24 |
-| Bias-loop phase margin | 45 deg | no unity crossing, gain margin 7.13 dB (slow, 20 mA, 1.2 V range, 200 mOhm) | 24 of 24 |
+| Output error, typical | 1.5 % | 1.41 % (1.2 V range) | 2 of 2 |
+| Output error, all corners | 3 % | 1.71 % (fast, 1.2 V range) | 6 of 6 |
+| Undershoot, 10 uA to 20 mA, 20 and 200 mOhm | 60 mV | 52.9 mV (fast, 1.8 V range, 20 mOhm) | 12 of 12 |
+| Undershoot at 2.0 V input and 105 C, each corner's transistors and passives (own row) | 60 mV | 54.5 mV (fast, 1.8 V range, 20 mOhm) | 12 of 12 |
+| Main-loop phase margin | 45 deg | 55.9 deg (slow, 20 mA, 1.2 V range, 20 mOhm) | 24 of 24 |
+| Bias-loop phase margin | 45 deg | no unity crossing, gain margin 6.92 dB (slow, 20 mA, 1.2 V range, 200 mOhm) | 24 of 24 |
 | Start-up | 500 us | 266.8 us (slow, 20 mA, 1.8 V range, VDDL late) | 24 of 24 |
-| Quiescent current, typical | 5 uA | 3.95 uA (1.8 V range) | 2 of 2 |
+| Quiescent current, typical | 5 uA | 4.50 uA (1.8 V range) | 2 of 2 |
 | Output at 2.0 V input, 1.8 V range, slow | 1.75 V | 1.776 V | 1 of 1 |
-| PSRR at 1 MHz | 30 dB | 48.3 dB (slow, 20 mOhm) | 6 of 6 |
-| Trimmed error, 1.2 V range, 1 mA | 18 mV | 4.18 mV (slow) | 24 of 24 |
-| Untrimmed error (reported) | none | 9.64 mV (fast) | 24 of 24 |
-| Model undershoot against the transistors, typical | 20 % | 3.00 % (model 45.33 mV, transistors 44.01 mV) | 1 of 1 |
+| PSRR at 1 MHz | 30 dB | 48.5 dB (slow, 20 mOhm) | 6 of 6 |
+| Trimmed error, 1.2 V range, 1 mA | 18 mV | 3.16 mV (slow) | 24 of 24 |
+| Untrimmed error (reported) | none | 9.01 mV (fast) | 24 of 24 |
+| Model undershoot against the transistors, typical | 20 % | 4.58 % (model 40.77 mV, transistors 38.99 mV) | 1 of 1 |
 | Logic bench failures | 0 | 0 of 7 cases | 1 of 1 |
 | Unknown outputs after reset | 0 | 0 | 1 of 1 |
 | Setup slack of trim_sar, slow and fast, 5 % derate | 0 ns | 12398.87 ns (slow) | 1 of 1 |
 | Hold slack of trim_sar, slow and fast, 5 % derate | 0 ns | 0.125 ns (fast) | 1 of 1 |
 | Detailed-route violations | 0 | 0 | 1 of 1 |
-| Line regulation (stretch) | 5 mV/V | 0.54 mV/V (slow) | 3 of 3 |
+| Line regulation (stretch) | 5 mV/V | 0.50 mV/V (slow) | 3 of 3 |
 | Current efficiency (stretch) | 99.7 % | 99.46 % (slow, 1.8 V range), missed | 6 of 6 |
-| Mid-load main-loop margin (own row) | 45 deg | 49.0 deg (fast, 1 mA, 1.2 V range) | 18 of 18 |
-| Mid-load bias-loop margin (own row) | 45 deg | no unity crossing, gain margin 6.49 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 18 of 18 |
-| Bias-loop gain margin, five loads, both ranges and ESR extremes (own row) | 6 dB | 6.49 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 60 of 60 |
-| Bias-loop least distance from -1 (own row) | 0.5 | 0.526 (same point) | 60 of 60 |
-| Peak bias-loop gain (own row) | -0.915 dB | -6.46 dB (same point) | 60 of 60 |
-| Bias-loop gain margin, 8 mismatch samples at 20 mA, 200 mOhm (own row) | 6 dB | 6.95 dB (slow) | 24 of 24 |
-| Peak bias-loop gain, same samples (own row) | -0.915 dB | -6.48 dB (slow) | 24 of 24 |
-| Bias-loop gain margin, 8 mismatch samples at fast, 1 mA, 20 mOhm (own row) | 6 dB | 6.13 dB | 8 of 8 |
-| Bias-loop least distance from -1, same samples (own row) | 0.5 | 0.506 | 8 of 8 |
-| First-stage gain, FB to VG, 8 mismatch samples (own row) | above 0 | 156.4 V/V (slow, 10 uA) | 24 of 24 |
+| Mid-load main-loop margin (own row) | 45 deg | 50.5 deg (slow, 5 mA, 1.2 V range) | 18 of 18 |
+| Mid-load bias-loop margin (own row) | 45 deg | no unity crossing, gain margin 7.65 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 18 of 18 |
+| Bias-loop gain margin, five loads, both ranges and ESR extremes (own row) | 6 dB | 6.92 dB (slow, 20 mA, 1.2 V range, 200 mOhm) | 60 of 60 |
+| Bias-loop least distance from -1 (own row) | 0.5 | 0.540 (same point) | 60 of 60 |
+| Peak bias-loop gain (own row) | -0.915 dB | -6.35 dB (same point) | 60 of 60 |
+| Bias-loop gain margin, 8 mismatch samples at 20 mA, 200 mOhm (own row) | 6 dB | 6.74 dB (slow) | 24 of 24 |
+| Peak bias-loop gain, same samples (own row) | -0.915 dB | -6.27 dB (slow) | 24 of 24 |
+| Bias-loop gain margin, 8 mismatch samples at fast, 1 mA, 20 mOhm (own row) | 6 dB | 7.27 dB | 8 of 8 |
+| Bias-loop least distance from -1, same samples (own row) | 0.5 | 0.566 | 8 of 8 |
+| First-stage gain, FB to VG, 8 mismatch samples (own row) | above 0 | 188.5 V/V (slow, 10 uA) | 24 of 24 |
 
 The four planted faults were each caught in the same run: a mirror drawn
 with four output fingers (LVS of the drawn core), a string run of the wrong
-length (quiescent row, up to 9.88 uA), a replica M55 entered 1.2 um wide
-(undershoot row, up to 73.0 mV at the fast corner, 4 of 12 runs over the
+length (quiescent row, up to 10.43 uA), a replica M55 entered 1.2 um wide
+(undershoot row, up to 63.8 mV at the fast corner, 4 of 12 runs over the
 limit) and a search decision stored without its inversion (logic bench,
 6 failures), with the drawn core extracted and the other blocks as
 schematics.
@@ -93,14 +94,15 @@ schematics.
 The adaptive-bias loop never reaches 0 dB, so its phase margin reads
 180 degrees, and it is judged by its gain margin and its least distance from
 -1, which the stability bench prints for both loops. Two of the five output
-fingers of the mirror are filtered (section 3). The filter capacitor was
-raised from 1.2 pF to 1.7 pF, because mismatch samples at the fast corner
-and 1 mA, the least nominal margin, fell to 5.9 dB. That leaves the
-undershoot at the fast corner 0.5 mV within its limit (design failure note
-4.7). The plan's design budget of 10 dB is not reached, and neither is its
+fingers of the mirror are filtered (section 3). The fixed part of the tail,
+1 uA from IBIAS, both sets how fast the tail grows at a load step and
+dilutes the boost, which keeps the bias loop's gain at mid load low
+(design failure notes 4.7 and 4.9). The undershoot row is also held at
+2.0 V input and 105 C, a crossing that no sign-off corner joins. The plan's
+design budget of 10 dB is not reached, and neither is its
 budget of 55 degrees of main-loop margin at mid load (notes 1.23 and 3.11).
-The load regulation on the 1.2 V range is 1.03 mV/mA with the extracted core
-(1.2034 V at 10 uA and 1.1829 V at 20 mA in the `sense` run below) against
+The load regulation on the 1.2 V range is 1.02 mV/mA with the extracted core
+(1.2035 V at 10 uA and 1.1830 V at 20 mA in the `sense` run below) against
 a target of 0.3 mV/mA (note 1.24). The current efficiency misses its
 stretch target, because the diodes, the replica and the tail all scale with
 the pass ratio, and a ratio high enough to meet it raised the undershoot
@@ -109,8 +111,7 @@ unit below its tap. At the typical corner the eight samples of this run end
 -2.17 to +3.78 mV from 1.2 V (mean +0.67 mV).
 
 The `sense` bench (`signoff sim signoff/belay_rail.toml sense --corner typ`,
-extracted core, the other blocks as schematics, circuit of commit 1ba78a1,
-whose operating point the later filter capacitor does not move) measures
+extracted core, the other blocks as schematics, commit 7636864) measures
 the replica and tail currents through ammeters in the ISENSE and TAIL nets.
 It gives the replica current I55 x M / Io and the tail boost Iv / I55 shown
 below.
@@ -142,16 +143,16 @@ ISENSE) are estimated on the hand-written top level, so drawing a leaf
 removes only its own wiring.
 
 The figures below come from `signoff run signoff/belay_core.toml` in the
-CI run of commit 2182c6a (SIGNOFF PASS), on the extracted layout.
+CI run of commit 7636864 (SIGNOFF PASS), on the extracted layout.
 
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
-| ecm_buffer | 5847 um2 | 376 fF | clean | match |
+| ecm_buffer | 6012 um2 | 378 fF | clean | match |
 | abl_mirror | 3627 um2 | 85 fF | clean | match |
 
 The row `core_offset` runs the extracted core with the pass devices as a
 unity-gain follower at 1 mA, started 100 mV low, and reads |VOUT - VREF|
-at the end of 300 us. It is 0.33 to 5.37 mV over 8 mismatch samples at each
+at the end of 300 us. It is 0.15 to 5.00 mV over 8 mismatch samples at each
 of the three corners (limit 12 mV). The project's own rule scripts
 (`make rules`, LU.b and the wide-metal spacing rules) found no violation in
 either cell in the same run.
@@ -200,11 +201,13 @@ under `$FLOW_HOME` (ihp-sg13g2 platform) and the IHP SG13G2 kit under
 `$PDK_ROOT`. `make plots` installs matplotlib from PyPI into a venv under
 `build/`. Only a run whose last line reads SIGNOFF PASS is signed off.
 CI (`.ci/run`) runs both configurations whole, the rule scripts and the
-tests. On a clean clone of commit 2182c6a with an empty HOME it took
-23.6 minutes (1414 s) on 8 cores on 2026-12-25 and ended with exit 0:
-belay_core SIGNOFF PASS, belay_rail SIGNOFF PASS with its three planted
-faults caught, no violation from the rule scripts and 241 tests passed. The
-runs are single-threaded, so a 2-core machine takes about four times as
-long, about 95 minutes, within the 120 minutes after which CI is cut off.
+tests. On a clean clone of commit 7636864 with an empty HOME it took
+32.1 minutes (1927 s) on 8 cores on 2026-12-26, while a two-core check of
+the replica fault ran beside it for about ten minutes, and ended with
+exit 0: belay_core SIGNOFF PASS, belay_rail SIGNOFF PASS with its three
+planted faults caught, no violation from the rule scripts and 241 tests
+passed. The runs are single-threaded and took 182 minutes of CPU time, so
+a 2-core machine needs about 95 to 105 minutes, within the 120 minutes
+after which CI is cut off.
 The figures that stay unmet, the efficiency stretch row and the shifter
 inputs' length, are listed in `signoff/pending`, which CI prints.
