@@ -361,8 +361,8 @@ the following table.
        the nearest code.
      - ``trimmed_error`` with the signed error of each sample printed.
    * - RV-17
-     - ss, 2.0 V, 105 C, 1.8 V range, 20 mOhm: 62.4 mV of undershoot. No
-       sign-off corner joins 105 C with 2.0 V.
+     - ss, 2.0 V, 105 C, 1.8 V range, 20 mOhm: 62.4 mV of undershoot,
+       a crossing no sign-off corner holds.
      - medium
-     - Fixed tail from 0.8 to 1 uA, VR capacitor from 0.3 to 0.22 pF.
+     - Fixed tail 1 uA (was 0.8), VR capacitor 0.22 pF (was 0.3).
      - ``undershoot_hot_low_input`` at three corners.
