@@ -481,8 +481,13 @@ trim32 run's folder. ``make range`` runs the ``range`` bench and prints its
 table into ``build/range.txt``.
 The step, PSRR, quiescent and range runs were made at the typical corner
 only and the stability run at the typical and slow corners. The plot runs
-were made on commit 7636864, the circuit of the sign-off run, and give the
-same undershoot, PSRR at 1 MHz and loop margins as its rows. The range run
+were made on commit 7636864, the circuit of the sign-off run, by the four
+``signoff sim`` commands of ``make plot-runs`` with 4 to 6 jobs in place of
+2, which changes no figure, and the curves, the figure of merit and the
+buffer's layout picture were drawn from them one by one, without
+``make plots``, because the trim32 folder that it also needs was not
+repeated. They give the same undershoot, PSRR at 1 MHz and loop margins as
+the sign-off run's rows. The range run
 was made on commit 51a6594, whose mirror filter held 1.2 pF in place of
 1.7 pF, with 0.3 pF on VR and a fixed tail of 0.8 uA in place of 0.22 pF
 and 1 uA. None of them is part of CI.

@@ -923,12 +923,14 @@ high temperature the pass gate must travel further, and it moves only once
 the tail has grown: VR is pulled down first, M55 and the mirror raise the
 tail, and two of the five mirror fingers wait behind the filter. The tail
 starts from its light-load value of about 1.35 uA, and the 0.3 pF on VR
-slows the replica node. The extracted buffer adds about 4 mV against its
-schematic, 2.8 mV of it from the wiring of nodes A and B.
+slows the replica node. With the extracted ecm_buffer in place of its
+schematic, and every other block a schematic, the same slow run at 2.0 V
+and 105 C (1.2 V range, 20 mOhm, 104 us deck) rose by about 4 mV, 2.8 mV of
+it from the extracted wiring of nodes A and B alone.
 
 (1) A diode-connected PMOS across the filter resistor (hv 2 um and 8 um
 wide, lv 2 um) gave 61.74 to 62.41 mV against 61.70 mV in a 104 us rerun
-of the same deck, since the filtered gate lags by a threshold only once the
+of the same deck (ss, 1.2 V range, 20 mOhm, extracted core), since the filtered gate lags by a threshold only once the
 tail is already growing.
 
 The other attempts were screened on the schematic core, by the undershoot
@@ -971,8 +973,10 @@ mid-load main-loop margin 50.5 degrees and the quiescent current 4.50 uA
 The 1.8 V range at 2.0 V and 105 C, ss, still found no operating point from
 the start nodesets, and the ones that converged depended on single start
 values. Around the whole regulator the tail, the pair's drains and ISENSE
-now start at their 10 uA levels, and all 24 loadstep operating points at
-the three corners and at 2.0 V and 105 C converge, as do 18 more at 20 mA
-and the three inputs. In the hand-wired stability bench that start lost
-four typical 1.8 V points, so it keeps the few-mA start, from which all 60
-points converge.
+now start at their 10 uA levels. In operating-point-only copies of the
+benches (``signoff sim`` with the extracted core), all 24 loadstep points
+at the three corners and at 2.0 V and 105 C converge on set (2) and on
+set (3), and 18 more at 20 mA and the three inputs on set (2). In the
+hand-wired stability bench that start lost four typical 1.8 V points on
+set (2), so that bench keeps the few-mA start, from which all 60 points
+converge on set (2) and on set (3).

@@ -318,10 +318,11 @@ following cases are written down.
   60 mV on the circuit of this run. On the present circuit (commit
   7636864, fixed tail 1 uA, 0.22 pF on VR, doc/failures.rst, 4.9) the
   loadstep bench at ff_hot, rerun alone with ``signoff sim
-  benches/crossings/crossings.toml loadstep --corner ff_hot``, gives
-  52.15 mV at 20 mOhm and 49.97 mV at 200 mOhm on the 1.8 V range, and
-  51.01 mV and 49.18 mV on the 1.2 V range, with output errors of 1.80 %
-  and 1.94 %. The row ``undershoot_hot_low_input`` holds the same crossing
+  benches/crossings/crossings.toml loadstep --corner ff_hot``, extracted
+  core with the other blocks as schematics, gives 52.15 mV at 20 mOhm and
+  49.97 mV at 200 mOhm on the 1.8 V range, and 51.01 mV and 49.18 mV on the
+  1.2 V range. The output error is 1.80 % on the 1.2 V range and 1.94 % on
+  the 1.8 V range. The row ``undershoot_hot_low_input`` holds the same crossing
   with each corner's own passives and logic supply in CI. The other
   crossings were not rerun on the present circuit.
 - Every crossing: the current efficiency is 99.44 to 99.54 % against the
