@@ -201,13 +201,15 @@ under `$FLOW_HOME` (ihp-sg13g2 platform) and the IHP SG13G2 kit under
 `$PDK_ROOT`. `make plots` installs matplotlib from PyPI into a venv under
 `build/`. Only a run whose last line reads SIGNOFF PASS is signed off.
 CI (`.ci/run`) runs both configurations whole, the rule scripts and the
-tests. On a clean clone of commit 7636864 with an empty HOME it took
-32.1 minutes (1927 s) on 8 cores on 2026-12-26, while a two-core check of
-the replica fault ran beside it for about ten minutes, and ended with
-exit 0: belay_core SIGNOFF PASS, belay_rail SIGNOFF PASS with its three
-planted faults caught, no violation from the rule scripts and 241 tests
-passed. The runs are single-threaded and took 182 minutes of CPU time, so
-a 2-core machine needs about 95 to 105 minutes, within the 120 minutes
-after which CI is cut off.
+tests. On a clean clone of commit ce47e00 (the circuit of commit 7636864)
+with an empty HOME and nothing else running, it took 30.8 minutes (1846 s)
+on 8 cores on 2026-12-26 and ended with exit 0: belay_core SIGNOFF PASS,
+belay_rail SIGNOFF PASS with its three planted faults caught, no violation
+from the rule scripts and 241 tests passed. The runs are single-threaded,
+so a 2-core machine takes about four times as long, about 123 minutes,
+which is over the 120 minutes after which CI is cut off. The run used
+187 minutes of CPU time, 94 minutes on each of two cores if they were
+kept busy throughout, so the 2-core time lies between the two figures and
+was not measured.
 The figures that stay unmet, the efficiency stretch row and the shifter
 inputs' length, are listed in `signoff/pending`, which CI prints.
