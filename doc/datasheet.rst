@@ -108,7 +108,7 @@ PSRR at 1 MHz                       20 mA, 1.2 V range, 3.3 V input  30 dB      
 Trimmed error                       1.2 V range, 1 mA, 8 samples     18 mV      2.80     3.16     3.06     met
 Untrimmed error                     1.2 V range, 1 mA, 8 samples     none (mV)  7.70     7.27     9.01     reported
 Current efficiency                  20 mA                            99.7 %     99.52    99.46    99.52    missed (stretch)
-Line regulation                     VIN 2.0 to 3.6 V                 5 mV/V     0.45     0.50     0.40     met (stretch)
+Line regulation                     VIN 2.0 to 3.6 V, 1 mA           5 mV/V     0.45     0.50     0.40     met (stretch)
 =================================== ================================ ========== ======== ======== ======== =====================
 
 Note 1: the adaptive-bias loop never reaches 0 dB, so it has no unity
@@ -190,8 +190,8 @@ Range    typ              slow             fast
 At the typical corner the 1.2 V output moves from 1.2035 V at 10 uA to
 1.1830 V at 20 mA. The fall is the offset that the buffer needs to drive the
 pass gate, divided by the ladder. Line regulation over the input range is
-0.45 mV/V (typ), 0.50 mV/V (slow) and 0.40 mV/V (fast) on the 1.2 V range,
-from the line-regulation bench of the same run.
+0.45 mV/V (typ), 0.50 mV/V (slow) and 0.40 mV/V (fast) on the 1.2 V range
+at 1 mA, from the line-regulation bench of the same run.
 
 The load step below was drawn from the ``step_wave`` bench at the typical
 corner (``make plot-runs``, section 15), which repeats the sign-off load step

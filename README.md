@@ -70,7 +70,7 @@ benches. Every run gave a value. The datasheet,
 | Setup slack of trim_sar, slow and fast, 5 % derate | 0 ns | 12398.87 ns (slow) | 1 of 1 |
 | Hold slack of trim_sar, slow and fast, 5 % derate | 0 ns | 0.125 ns (fast) | 1 of 1 |
 | Detailed-route violations | 0 | 0 | 1 of 1 |
-| Line regulation (stretch) | 5 mV/V | 0.50 mV/V (slow) | 3 of 3 |
+| Line regulation (stretch) | 5 mV/V | 0.50 mV/V (slow, 1 mA) | 3 of 3 |
 | Current efficiency (stretch) | 99.7 % | 99.46 % (slow, 1.8 V range), missed | 6 of 6 |
 | Mid-load main-loop margin (own row) | 45 deg | 50.5 deg (slow, 5 mA, 1.2 V range) | 18 of 18 |
 | Mid-load bias-loop margin (own row) | 45 deg | no unity crossing, gain margin 7.65 dB (fast, 1 mA, 1.2 V range, 20 mOhm) | 18 of 18 |
