@@ -201,15 +201,16 @@ under `$FLOW_HOME` (ihp-sg13g2 platform) and the IHP SG13G2 kit under
 `$PDK_ROOT`. `make plots` installs matplotlib from PyPI into a venv under
 `build/`. Only a run whose last line reads SIGNOFF PASS is signed off.
 CI (`.ci/run`) runs both configurations whole, the rule scripts and the
-tests. On a clean clone of commit ce47e00 (the circuit of commit 7636864)
-with an empty HOME and nothing else running, it took 30.8 minutes (1846 s)
-on 8 cores on 2026-12-26 and ended with exit 0: belay_core SIGNOFF PASS,
-belay_rail SIGNOFF PASS with its three planted faults caught, no violation
-from the rule scripts and 241 tests passed. The runs are single-threaded,
-so a 2-core machine takes about four times as long, about 123 minutes,
-which is over the 120 minutes after which CI is cut off. The run used
-187 minutes of CPU time, 94 minutes on each of two cores if they were
-kept busy throughout, so the 2-core time lies between the two figures and
-was not measured.
+tests. On a clean clone of commit 865fcf4 (the circuit of commit 7636864)
+with an empty HOME and nothing else running, it took 33.2 minutes (1992 s,
+from the clone to the exit) on 8 cores on 2026-12-26 and ended with exit 0:
+belay_core SIGNOFF PASS, belay_rail SIGNOFF PASS with its three planted
+faults caught, no violation from the rule scripts and 241 tests passed. The
+runs are single-threaded, so a 2-core machine takes about four times as
+long, about 133 minutes, which is over the 120 minutes after which CI is
+cut off. An earlier clean run of the same circuit (commit ce47e00) took
+30.8 minutes and used 187 minutes of CPU time, 94 minutes on each of two
+cores if they were kept busy throughout, so the 2-core time lies between
+the two figures and was not measured.
 The figures that stay unmet, the efficiency stretch row and the shifter
 inputs' length, are listed in `signoff/pending`, which CI prints.
